@@ -98,10 +98,14 @@ module urbisk_sequencer (
     logic        gate_next;
     logic [15:0] sel_next;
     logic [15:0] rge_b_next;
+    logic [3:0]  row_index_next;
 
-    function automatic logic in_window(input logic [6:0] value, input logic [6:0] first_cycle,
-                                    input logic [6:0] last_cycle);
-        return (value >= first_cycle) && (value <= last_cycle);
+    assign row_index_next = row_next[3:0];
+
+    function automatic logic in_window(input logic [6:0] value,
+                                       input logic [6:0] first_cycle,
+                                       input logic [6:0] last_cycle);
+        in_window = (value >= first_cycle) && (value <= last_cycle);
     endfunction
 
     always_comb begin
@@ -127,10 +131,10 @@ module urbisk_sequencer (
         if (active_next) begin
             rge_b_next = '1;
             if (in_window(cycle_next, SELECT_FIRST, SELECT_LAST)) begin
-                sel_next[row_next[3:0]] = 1'b1;
+                sel_next[row_index_next] = 1'b1;
             end
             if (gate_next) begin
-                rge_b_next[row_next[3:0]] = 1'b0;
+                rge_b_next[row_index_next] = 1'b0;
             end
         end
     end
