@@ -1,18 +1,26 @@
 `timescale 1ns / 1ps
 
+// The Icarus shim of d_cosim reads 32 bits of a port at most, so the 36
+// outputs leave in two vectors. d_cosim lists the bits of each port most
+// significant first.
 module urbisk_sequencer_cosim (
     input  wire [1:0]  control,
-    output wire [35:0] drive
+    output wire [19:0] phase,
+    output wire [15:0] gate_enable
 );
 
     // 20 MHz clock
     reg clock = 1'b0;
     always #25 clock = ~clock;
 
-    // Release reset_n on a falling clock edge, so that the first active
-    // edge sees a settled reset and no race.
-    reg reset_n = 1'b0;
-    initial #100 reset_n = 1'b1;
+    // Drive reset_n low after a zero delay, so that its falling edge reaches
+    // the flip-flops at time 0 and every output is known from the start.
+    // It rises on a falling clock edge, away from the active one.
+    reg reset_n = 1'b1;
+    initial begin
+        #0 reset_n = 1'b0;
+        #100 reset_n = 1'b1;
+    end
 
     wire        power_down;
     wire        reset;
@@ -34,7 +42,7 @@ module urbisk_sequencer_cosim (
         .rge_b      (rge_b)
     );
 
-    // bit order of the drive vector
-    assign drive = {rge_b, sel, strobe, sample, reset, power_down};
+    assign phase       = {power_down, reset, sample, strobe, sel};
+    assign gate_enable = rge_b;
 
 endmodule
