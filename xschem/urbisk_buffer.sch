@@ -72,7 +72,7 @@ T {W=2 L=2: bias unit, 0.5 uA} 580 -240 0 0 0.2 0.2 {}
 T {power-down switch} -20 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=Mswitch
 L=0.5
-W=0.5
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -88,7 +88,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l13 sig_type=std_logic lab=feed}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l14 sig_type=std_logic lab=power_down}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l15 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l16 sig_type=std_logic lab=vdd}
-T {W=0.5 L=0.5: short channel leaks 4 nA at ff 70 C} -20 60 0 0 0.2 0.2 {}
+T {W=1 L=0.5: 56 mV drop at ss, L=0.15 would leak 4 nA at ff} -20 60 0 0 0.2 0.2 {}
 T {follower} -20 180 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=Mfollower
 L=0.15

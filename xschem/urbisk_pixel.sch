@@ -6,7 +6,7 @@ S {}
 E {}
 T {m1 reset, lvt so that rg reaches the reset level at ss cold} 120 -120 0 0 0.25 0.25 {}
 T {l=0.5: low leakage after the gate step} 120 -100 0 0 0.25 0.25 {}
-T {m2 follower, lvt, l=0.5 to hold vt spread down} 340 -120 0 0 0.25 0.25 {}
+T {m2 follower, lvt, w=2 for vgs near 0.6 v at 1.5 ua, l=0.5 against vt spread} 340 -120 0 0 0.25 0.25 {}
 T {m3 row select, w=0.84 for 0.1 mv drop at 1.5 ua} 560 -120 0 0 0.25 0.25 {}
 T {m4 reset-gate switch, pmos passes the high rg that m1 needs} 120 200 0 0 0.25 0.25 {}
 T {cf, about 0.2 fF of gate overlap, drawn from rg to diode} 340 200 0 0 0.25 0.25 {}
@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} 220 30 0 1 {name=l3 lab=diode}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l4 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=M2
 L=0.5
-W=0.84
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -29,7 +29,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=column}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=sample}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {W=1 L=0.15: 1 kohm on, 0.6 fC channel} -20 60 0 0 0.2 0.2 {}
+T {W=1 L=0.15: under 1 kohm on, 0.8 mV injection without dummy} -20 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=Mswitch_p
 L=0.15
 W=0.84

@@ -42,7 +42,10 @@ module urbisk_sequencer_cosim (
         .rge_b      (rge_b)
     );
 
-    assign phase       = {power_down, reset, sample, strobe, sel};
+    // Send power_down inverted and invert it back in the netlist, so that
+    // the zero that d_cosim starts from reads as power-down at the
+    // operating point.
+    assign phase       = {~power_down, reset, sample, strobe, sel};
     assign gate_enable = rge_b;
 
 endmodule

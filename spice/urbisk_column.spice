@@ -1,0 +1,69 @@
+.subckt urbisk_column vdd vss vref iref power_down reset sample
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
++ rge_b0 rge_b1 rge_b2 rge_b3 rge_b4 rge_b5 rge_b6 rge_b7 rge_b8 rge_b9 rge_b10 rge_b11 rge_b12 rge_b13 rge_b14 rge_b15
++ diode0 diode1 diode2 diode3 diode4 diode5 diode6 diode7 diode8 diode9 diode10 diode11 diode12 diode13 diode14 diode15
++ out
+
+* pixels
+xpixel0 vdd vss diode0 rg0 sel0 rge_b0 column gate_bus urbisk_pixel
+xpixel1 vdd vss diode1 rg1 sel1 rge_b1 column gate_bus urbisk_pixel
+xpixel2 vdd vss diode2 rg2 sel2 rge_b2 column gate_bus urbisk_pixel
+xpixel3 vdd vss diode3 rg3 sel3 rge_b3 column gate_bus urbisk_pixel
+xpixel4 vdd vss diode4 rg4 sel4 rge_b4 column gate_bus urbisk_pixel
+xpixel5 vdd vss diode5 rg5 sel5 rge_b5 column gate_bus urbisk_pixel
+xpixel6 vdd vss diode6 rg6 sel6 rge_b6 column gate_bus urbisk_pixel
+xpixel7 vdd vss diode7 rg7 sel7 rge_b7 column gate_bus urbisk_pixel
+xpixel8 vdd vss diode8 rg8 sel8 rge_b8 column gate_bus urbisk_pixel
+xpixel9 vdd vss diode9 rg9 sel9 rge_b9 column gate_bus urbisk_pixel
+xpixel10 vdd vss diode10 rg10 sel10 rge_b10 column gate_bus urbisk_pixel
+xpixel11 vdd vss diode11 rg11 sel11 rge_b11 column gate_bus urbisk_pixel
+xpixel12 vdd vss diode12 rg12 sel12 rge_b12 column gate_bus urbisk_pixel
+xpixel13 vdd vss diode13 rg13 sel13 rge_b13 column gate_bus urbisk_pixel
+xpixel14 vdd vss diode14 rg14 sel14 rge_b14 column gate_bus urbisk_pixel
+xpixel15 vdd vss diode15 rg15 sel15 rge_b15 column gate_bus urbisk_pixel
+
+* column line and gate bus, 1.5 fF for each 10 um pixel pitch
+ccolumn0 column vss 1.5f
+ccolumn1 column vss 1.5f
+ccolumn2 column vss 1.5f
+ccolumn3 column vss 1.5f
+ccolumn4 column vss 1.5f
+ccolumn5 column vss 1.5f
+ccolumn6 column vss 1.5f
+ccolumn7 column vss 1.5f
+ccolumn8 column vss 1.5f
+ccolumn9 column vss 1.5f
+ccolumn10 column vss 1.5f
+ccolumn11 column vss 1.5f
+ccolumn12 column vss 1.5f
+ccolumn13 column vss 1.5f
+ccolumn14 column vss 1.5f
+ccolumn15 column vss 1.5f
+cgate_bus0 gate_bus vss 1.5f
+cgate_bus1 gate_bus vss 1.5f
+cgate_bus2 gate_bus vss 1.5f
+cgate_bus3 gate_bus vss 1.5f
+cgate_bus4 gate_bus vss 1.5f
+cgate_bus5 gate_bus vss 1.5f
+cgate_bus6 gate_bus vss 1.5f
+cgate_bus7 gate_bus vss 1.5f
+cgate_bus8 gate_bus vss 1.5f
+cgate_bus9 gate_bus vss 1.5f
+cgate_bus10 gate_bus vss 1.5f
+cgate_bus11 gate_bus vss 1.5f
+cgate_bus12 gate_bus vss 1.5f
+cgate_bus13 gate_bus vss 1.5f
+cgate_bus14 gate_bus vss 1.5f
+cgate_bus15 gate_bus vss 1.5f
+
+* 40 um from the array to the column blocks
+ccolumn_route column vss 6f
+cgate_bus_route gate_bus vss 6f
+chold_route hold vss 3f
+
+xbias vdd vss iref power_down bias_n bias_p bias_cn bias_cp urbisk_bias
+xota vdd vss column vref bias_n bias_p bias_cn bias_cp reset sample power_down gate_bus urbisk_ota
+xsink vdd vss column bias_n power_down urbisk_sink
+xsample_hold vdd vss column sample hold urbisk_sample_hold
+xbuffer vdd vss hold out bias_p power_down urbisk_buffer
+.ends
