@@ -1,10 +1,12 @@
-CELLS := urbisk_pixel urbisk_sample_hold urbisk_buffer
+CELLS := urbisk_pixel urbisk_ota urbisk_sink urbisk_bias urbisk_sample_hold urbisk_buffer
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
 .PHONY: all netlists test signoff check clean
 
 all: netlists
+
+include mk/sequencer.mk
 
 netlists: $(NETLISTS)
 

@@ -78,7 +78,7 @@ let start = wake + 80 * cycle
 let row15 = start + 15 * 100 * cycle
 let next_start = start + 6400 * cycle
 
-* reset mode moves the sample 48 cycles later and the reset 21 cycles earlier
+* reset mode moves the sample 48 cycles later, the reset and rge_b 21 earlier
 let sample_shift = 48 * cycle * first_mode
 let reset_shift = -21 * cycle * first_mode
 let next_sample_shift = 48 * cycle * (1 - first_mode)

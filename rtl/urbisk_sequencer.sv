@@ -69,8 +69,9 @@ module urbisk_sequencer (
     logic [5:0] row_next;
     logic       frame_mode_next;
 
-    // A stopped sequencer parks one cycle before the wake-up wait, so that
-    // a rising run always gives the full 80 cycles before row 0.
+    // A falling run enters power-down at once, even inside a row. The
+    // stopped sequencer parks one cycle before the wake-up wait, so that a
+    // rising run always gives the full 80 cycles before row 0.
     always_comb begin
         cycle_next      = cycle;
         row_next        = row;

@@ -1,10 +1,8 @@
-.subckt urbisk_column vdd vss vref iref power_down reset sample
+* pixel array, 16 rows on one column line and one gate bus
+.subckt urbisk_array vdd vss column gate_bus
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + rge_b0 rge_b1 rge_b2 rge_b3 rge_b4 rge_b5 rge_b6 rge_b7 rge_b8 rge_b9 rge_b10 rge_b11 rge_b12 rge_b13 rge_b14 rge_b15
 + diode0 diode1 diode2 diode3 diode4 diode5 diode6 diode7 diode8 diode9 diode10 diode11 diode12 diode13 diode14 diode15
-+ out
-
-* pixels
 xpixel0 vdd vss diode0 rg0 sel0 rge_b0 column gate_bus urbisk_pixel
 xpixel1 vdd vss diode1 rg1 sel1 rge_b1 column gate_bus urbisk_pixel
 xpixel2 vdd vss diode2 rg2 sel2 rge_b2 column gate_bus urbisk_pixel
@@ -22,7 +20,7 @@ xpixel13 vdd vss diode13 rg13 sel13 rge_b13 column gate_bus urbisk_pixel
 xpixel14 vdd vss diode14 rg14 sel14 rge_b14 column gate_bus urbisk_pixel
 xpixel15 vdd vss diode15 rg15 sel15 rge_b15 column gate_bus urbisk_pixel
 
-* column line and gate bus, 1.5 fF for each 10 um pixel pitch
+* 1.5 fF of column line and of gate bus for each 10 um pixel pitch
 ccolumn0 column vss 1.5f
 ccolumn1 column vss 1.5f
 ccolumn2 column vss 1.5f
@@ -55,15 +53,28 @@ cgate_bus12 gate_bus vss 1.5f
 cgate_bus13 gate_bus vss 1.5f
 cgate_bus14 gate_bus vss 1.5f
 cgate_bus15 gate_bus vss 1.5f
+.ends
 
-* 40 um from the array to the column blocks
+* column-level blocks, 40 um from the array
+.subckt urbisk_column_blocks vdd vss vref iref power_down reset sample column gate_bus out
 ccolumn_route column vss 6f
 cgate_bus_route gate_bus vss 6f
 chold_route hold vss 3f
-
 xbias vdd vss iref power_down bias_n bias_p bias_cn bias_cp urbisk_bias
 xota vdd vss column vref bias_n bias_p bias_cn bias_cp reset sample power_down gate_bus urbisk_ota
 xsink vdd vss column bias_n power_down urbisk_sink
 xsample_hold vdd vss column sample hold urbisk_sample_hold
 xbuffer vdd vss hold out bias_p power_down urbisk_buffer
+.ends
+
+.subckt urbisk_column vdd vss vref iref power_down reset sample
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
++ rge_b0 rge_b1 rge_b2 rge_b3 rge_b4 rge_b5 rge_b6 rge_b7 rge_b8 rge_b9 rge_b10 rge_b11 rge_b12 rge_b13 rge_b14 rge_b15
++ diode0 diode1 diode2 diode3 diode4 diode5 diode6 diode7 diode8 diode9 diode10 diode11 diode12 diode13 diode14 diode15
++ out
+xarray vdd vss column gate_bus
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
++ rge_b0 rge_b1 rge_b2 rge_b3 rge_b4 rge_b5 rge_b6 rge_b7 rge_b8 rge_b9 rge_b10 rge_b11 rge_b12 rge_b13 rge_b14 rge_b15
++ diode0 diode1 diode2 diode3 diode4 diode5 diode6 diode7 diode8 diode9 diode10 diode11 diode12 diode13 diode14 diode15 urbisk_array
+xblocks vdd vss vref iref power_down reset sample column gate_bus out urbisk_column_blocks
 .ends

@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {power-down inverter, pdb is spare in this cell} -20 -640 0 0 0.25 0.25 {}
 T {reset inverter, reset_b drives the output and boost switches} 380 -620 0 0 0.25 0.25 {}
 T {clamp is sample or power_down, nor then inverter} 780 -640 0 0 0.25 0.25 {}
 T {step is reset or clamp, nor then inverter} -20 -240 0 0 0.25 0.25 {}
@@ -13,8 +12,8 @@ T {supply switch, cuts the ota in power-down} -20 260 0 0 0.25 0.25 {}
 T {tail, two bias units for 1 ua} 180 280 0 0 0.25 0.25 {}
 T {input pair, w=8 l=1, weak inversion for gm at 0.5 ua} 580 260 0 0 0.25 0.25 {}
 T {1 to 5 top mirror limits the pull-up to about 0.2 ua} 980 280 0 0 0.25 0.25 {}
-T {pmos cascodes, l=0.5 for headroom} 1380 260 0 0 0.25 0.25 {}
-T {nmos cascodes, l=0.5} -20 660 0 0 0.25 0.25 {}
+T {pmos cascodes, raise the mirror output resistance} 1380 260 0 0 0.25 0.25 {}
+T {nmos cascodes of the folded branches} -20 660 0 0 0.25 0.25 {}
 T {folding sinks, 1 ua on f1 and 0.6 ua on f2 balance the 1 to 5 mirror} 380 680 0 0 0.25 0.25 {}
 T {catch diode, takes the pair current that f2 cannot sink while the column is low} 980 660 0 0 0.25 0.25 {}
 T {boost switch, on only during reset} -20 1060 0 0 0.25 0.25 {}
@@ -23,7 +22,7 @@ T {boost pair 1 to 12, fast pull-up while the column is far below vref} 580 1060
 T {output switch opens at the end of reset} -20 1460 0 0 0.25 0.25 {}
 T {holds the ota output low between resets} 380 1480 0 0 0.25 0.25 {}
 T {clamp, holds the gate bus at vss in power-down and during sample} 580 1500 0 0 0.25 0.25 {}
-T {step capacitor, about 0.6 v gate step at the end of reset} 780 1460 0 0 0.25 0.25 {}
+T {step capacitor, 6 um square, 0.86 v gate step so that rg ends 0.3 v under the diode after m4 turns off} 780 1460 0 0 0.25 0.25 {}
 T {fixed gate bus load, sets the step with the pixel gates} 980 1480 0 0 0.25 0.25 {}
 T {wire estimates} -20 1880 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 -800 0 0 {name=p1 lab=vdd}
@@ -38,41 +37,6 @@ C {devices/ipin.sym} -400 -480 0 0 {name=p9 lab=reset}
 C {devices/ipin.sym} -400 -440 0 0 {name=p10 lab=sample}
 C {devices/ipin.sym} -400 -400 0 0 {name=p11 lab=power_down}
 C {devices/iopin.sym} -400 -360 0 0 {name=p12 lab=gate_bus}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -500 0 0 {name=Mpower_inv_n
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 -530 0 1 {name=l1 lab=pdb}
-C {devices/lab_pin.sym} -20 -500 0 0 {name=l2 lab=power_down}
-C {devices/lab_pin.sym} 20 -470 0 1 {name=l3 lab=vss}
-C {devices/lab_pin.sym} 20 -500 0 1 {name=l4 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -500 0 0 {name=Mpower_inv_p
-L=0.15
-W=0.84
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 220 -530 0 1 {name=l5 lab=vdd}
-C {devices/lab_pin.sym} 180 -500 0 0 {name=l6 lab=power_down}
-C {devices/lab_pin.sym} 220 -470 0 1 {name=l7 lab=pdb}
 C {devices/lab_pin.sym} 220 -500 0 1 {name=l8 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -500 0 0 {name=Mreset_inv_n
 L=0.15
@@ -758,7 +722,7 @@ C {devices/lab_pin.sym} 620 1570 0 1 {name=l157 lab=gate_bus}
 C {devices/lab_pin.sym} 580 1600 0 0 {name=l158 lab=clamp}
 C {devices/lab_pin.sym} 620 1630 0 1 {name=l159 lab=vss}
 C {devices/lab_pin.sym} 620 1600 0 1 {name=l160 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1600 0 0 {name=Cstep model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1600 0 0 {name=Cstep model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 1570 0 1 {name=l161 lab=gate_bus}
 C {devices/lab_pin.sym} 800 1630 0 1 {name=l162 lab=step}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1600 0 0 {name=Cload model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}

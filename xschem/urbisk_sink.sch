@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {power-down inverter, minimum logic} -20 -140 0 0 0.25 0.25 {}
-T {three bias units, 1.5 ua column current} 380 -140 0 0 0.25 0.25 {}
+T {three bias units, about 1.5 ua column current} 380 -140 0 0 0.25 0.25 {}
 T {separate instances so that each unit draws its own mismatch} 380 -120 0 0 0.25 0.25 {}
 T {power-down switch, w=4 keeps its drop small} 980 -100 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 -600 0 0 {name=p1 lab=vdd}

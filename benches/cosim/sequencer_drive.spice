@@ -14,6 +14,8 @@ asequencer [mode_digital run_digital] [~power_down_digital reset_digital sample_
 + rge_b12_digital rge_b11_digital rge_b10_digital rge_b9_digital rge_b8_digital rge_b7_digital
 + rge_b6_digital rge_b5_digital rge_b4_digital rge_b3_digital rge_b2_digital rge_b1_digital
 + rge_b0_digital] sequencer_cosim
+* Keep the output delay at 1 ps, since the 1 ns default would move every
+* edge off its clock edge.
 .model sequencer_cosim d_cosim simulation="ivlng" delay=1p
 + sim_args=["$ROOT/build/cosim/urbisk_sequencer_cosim.vvp"]
 

@@ -1,0 +1,68 @@
+* supplies, the logic on its own
+vdd vdd 0 {vdd}
+vdd_logic vdd_logic 0 {vdd}
+vdd_reference vdd_reference 0 {vdd}
+
+* reference level through its source impedance
+vreference reference_source 0 0.45
+rreference reference_source vref 10k
+creference vref 0 1p
+
+* bias reference, a pmos mirror on its own supply, with an ammeter
+iset set 0 0.5u
+xset set set vdd_reference vdd_reference sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xmirror iref_meter set vdd_reference vdd_reference sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+viref iref_meter iref 0
+
+* photodiodes: 10 fF, dark current doubling every 7 C from 1 fA at 27 C, photocurrent iph<k>
+cdiode0 diode0 0 10f
+bdark0 diode0 0 i=1f*pow(2,(temper-27)/7)
+iphoto0 diode0 0 {iph0}
+cdiode1 diode1 0 10f
+bdark1 diode1 0 i=1f*pow(2,(temper-27)/7)
+iphoto1 diode1 0 {iph1}
+cdiode2 diode2 0 10f
+bdark2 diode2 0 i=1f*pow(2,(temper-27)/7)
+iphoto2 diode2 0 {iph2}
+cdiode3 diode3 0 10f
+bdark3 diode3 0 i=1f*pow(2,(temper-27)/7)
+iphoto3 diode3 0 {iph3}
+cdiode4 diode4 0 10f
+bdark4 diode4 0 i=1f*pow(2,(temper-27)/7)
+iphoto4 diode4 0 {iph4}
+cdiode5 diode5 0 10f
+bdark5 diode5 0 i=1f*pow(2,(temper-27)/7)
+iphoto5 diode5 0 {iph5}
+cdiode6 diode6 0 10f
+bdark6 diode6 0 i=1f*pow(2,(temper-27)/7)
+iphoto6 diode6 0 {iph6}
+cdiode7 diode7 0 10f
+bdark7 diode7 0 i=1f*pow(2,(temper-27)/7)
+iphoto7 diode7 0 {iph7}
+cdiode8 diode8 0 10f
+bdark8 diode8 0 i=1f*pow(2,(temper-27)/7)
+iphoto8 diode8 0 {iph8}
+cdiode9 diode9 0 10f
+bdark9 diode9 0 i=1f*pow(2,(temper-27)/7)
+iphoto9 diode9 0 {iph9}
+cdiode10 diode10 0 10f
+bdark10 diode10 0 i=1f*pow(2,(temper-27)/7)
+iphoto10 diode10 0 {iph10}
+cdiode11 diode11 0 10f
+bdark11 diode11 0 i=1f*pow(2,(temper-27)/7)
+iphoto11 diode11 0 {iph11}
+cdiode12 diode12 0 10f
+bdark12 diode12 0 i=1f*pow(2,(temper-27)/7)
+iphoto12 diode12 0 {iph12}
+cdiode13 diode13 0 10f
+bdark13 diode13 0 i=1f*pow(2,(temper-27)/7)
+iphoto13 diode13 0 {iph13}
+cdiode14 diode14 0 10f
+bdark14 diode14 0 i=1f*pow(2,(temper-27)/7)
+iphoto14 diode14 0 {iph14}
+cdiode15 diode15 0 10f
+bdark15 diode15 0 i=1f*pow(2,(temper-27)/7)
+iphoto15 diode15 0 {iph15}
+
+* output load
+cout out 0 1p

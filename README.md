@@ -14,28 +14,36 @@ Urbisk is the readout of one pixel column for a low-power, always-on image senso
 
 ## State of the design
 
-The design is being built. The table lists every block and whether it exists.
+Every analog block exists as a first-cut schematic, and the column netlist joins them. The sequencer runs in ngspice through `d_cosim` and Icarus in its own timing bench, but no column bench drives the column through it yet.
 
 | Block | Form | State |
 |---|---|---|
-| `urbisk_pixel` | xschem schematic | first cut, simulated at tt in an exploratory loop trial |
+| `urbisk_pixel` | xschem schematic | first cut |
+| `urbisk_ota` | xschem schematic | first cut, folded cascode with a boost pair, limited pull-up, output switch and gate-step capacitor |
+| `urbisk_sink` | xschem schematic | first cut |
+| `urbisk_bias` | xschem schematic | first cut |
 | `urbisk_sample_hold` | xschem schematic | first cut |
 | `urbisk_buffer` | xschem schematic | first cut |
-| `urbisk_ota`, `urbisk_sink`, `urbisk_bias` | xschem schematic | not built |
-| `urbisk_column` | SPICE netlist | not built |
-| `urbisk_sequencer` | SystemVerilog | first cut, runs in ngspice through `d_cosim` and Icarus |
+| `urbisk_column` | SPICE netlist | 16 pixels, wire estimates and the column blocks |
+| `urbisk_sequencer` | SystemVerilog | first cut, timing bench passes in both modes |
 | `urbisk.noise` | Python | built, with its tests |
 
 ## Results
 
-No row of the specification has a figure yet. Each one stands in `signoff/pending` with its reason. The first loop trial and its failure are described in the design failures note (`doc/failures.rst`).
+The figures below come from `signoff sim signoff/urbisk.toml BENCH --corner CORNER` on the schematic, one bench at one corner, before the whole sign-off was run. Rows without a bench are not measured. Every unmet or unmeasured row stands in `signoff/pending` with its reason.
 
-| Row | Limit | Figure | Run | Source |
-|---|---|---|---|---|
-| function_typical | 16 levels | not measured | none | none |
-| reset_noise | 12 e- | not measured | none | none |
-| reset_settle | 2 mV | not measured (an exploratory trial overshot by 37 mV) | exploratory deck at tt | schematic |
-| column_power | 15 uW | not measured | none | none |
+| Row | Limit | Figure | Corner | Bench | Source |
+|---|---|---|---|---|---|
+| function_typical | 16 levels | not measured | | column (not built) | |
+| reset_settle | 2 mV | 1.46 mV | tt_1v80_27c | settle | schematic |
+| reset_settle | 2 mV | 19.3 mV, missed | ss_1v70_m20c | settle | schematic |
+| reset_settle | 2 mV | 2.48 mV, missed | ff_1v90_70c | settle | schematic |
+| reset_start | 600 mV | 627 mV, 624 mV, 633 mV | tt, ss, ff | settle | schematic |
+| reset_noise | 12 e- | 23.4 e-, missed | tt_1v80_27c | noise | schematic, estimate from .noise |
+| column_power | 15 uW | 11.0 uW | tt_1v80_27c | power | schematic |
+| standby_current | 100 nA | 71.8 nA | ff_1v90_70c | standby | schematic |
+| loop_phase_margin | 50 deg | not measured | | loop (not built) | |
+| reset_spread | 1 mV | not measured | | spread (not built) | |
 
 ## Commands
 
