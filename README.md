@@ -30,7 +30,7 @@ Every analog block exists as a first-cut schematic, and the column netlist joins
 
 ## Results
 
-The figures below come from `signoff sim signoff/urbisk.toml BENCH --corner CORNER` on the schematic, one bench at one corner, before the whole sign-off was run. Rows without a bench are not measured. Every unmet or unmeasured row stands in `signoff/pending` with its reason.
+The figures below come from `signoff sim signoff/urbisk.toml BENCH --corner CORNER` on the schematic, one bench at one corner, except the worst noise figure, which comes from the whole sign-off run of `.ci/run`. Rows without a bench are not measured. Every unmet or unmeasured row stands in `signoff/pending` with its reason.
 
 | Row | Limit | Figure | Corner | Bench | Source |
 |---|---|---|---|---|---|
@@ -39,7 +39,7 @@ The figures below come from `signoff sim signoff/urbisk.toml BENCH --corner CORN
 | reset_settle | 2 mV | 19.3 mV, missed | ss_1v70_m20c | settle | schematic |
 | reset_settle | 2 mV | 2.48 mV, missed | ff_1v90_70c | settle | schematic |
 | reset_start | 600 mV | 627 mV, 624 mV, 633 mV | tt, ss, ff | settle | schematic |
-| reset_noise | 12 e- | 23.4 e-, missed | tt_1v80_27c | noise | schematic, estimate from .noise |
+| reset_noise | 12 e- | 23.4 e- at tt, 32.1 e- at ss (worst), missed | all three | noise, whole sign-off run | schematic, estimate from .noise |
 | column_power | 15 uW | 11.0 uW | tt_1v80_27c | power | schematic |
 | standby_current | 100 nA | 71.8 nA | ff_1v90_70c | standby | schematic |
 | loop_phase_margin | 50 deg | not measured | | loop (not built) | |
