@@ -27,3 +27,8 @@ Reset noise above its limit
 ---------------------------
 
 The noise bench gives 23.4 e- at tt. About 143 uV of the 250 uV comes from below 100 kHz, where the flicker noise of the OTA input pair and folding sinks dominates. The fix is still open, with longer input and sink devices as the first step.
+
+Cosimulation errors in the column bench
+---------------------------------------
+
+The column bench runs three frames (726 us) with the sequencer in Icarus. ngspice's Icarus shim reports about 90 time-reversal errors, each after ngspice rejected a time step that had already advanced Icarus. The sign-off then counts the run as void, although the run completes and reads all 16 levels in order at tt. Capping the time step at 20 ns removed the errors from a run of the same deck stopped at 20 us, but not from the full run, where the first error comes at 10.2 us. The cause is not found yet. The full-scale photocurrent of the column bench is 18 pA, because the photodiode node carries about 15 fF in all (noise bench), not the 11 fF that the 12 pA of the architecture assumes.

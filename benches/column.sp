@@ -1,0 +1,99 @@
+column: three frames through the sequencer, sixteen levels in a scrambled order, the last frame judged
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../build/netlists/urbisk_pixel.spice
+.include ../build/netlists/urbisk_ota.spice
+.include ../build/netlists/urbisk_sink.spice
+.include ../build/netlists/urbisk_bias.spice
+.include ../build/netlists/urbisk_sample_hold.spice
+.include ../build/netlists/urbisk_buffer.spice
+.include ../spice/urbisk_column.spice
+.param vdd=1.8
+.param iph0=6.0p iph1=14.4p iph2=0 iph3=10.8p iph4=3.6p iph5=16.8p iph6=8.4p iph7=1.2p iph8=12.0p iph9=18.0p iph10=4.8p iph11=9.6p iph12=2.4p iph13=15.6p iph14=7.2p iph15=13.2p
+.option gmin=1e-18
+
+.include column_setup.spice
+vss vss 0 0
+
+* sequencer, leaves power-down at 1 us in signal mode
+vrun_source run 0 pwl(0 0 1u 0 1.0002u {vdd})
+vmode_source mode 0 0
+.include cosim/sequencer_drive.spice
+
+xcolumn vdd 0 vref iref power_down reset sample
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
++ rge_b0 rge_b1 rge_b2 rge_b3 rge_b4 rge_b5 rge_b6 rge_b7 rge_b8 rge_b9 rge_b10 rge_b11 rge_b12 rge_b13 rge_b14 rge_b15
++ diode0 diode1 diode2 diode3 diode4 diode5 diode6 diode7 diode8 diode9 diode10 diode11 diode12 diode13 diode14 diode15
++ out urbisk_column
+
+.control
+save v(out) v(strobe) v(xcolumn.xblocks.hold) v(diode0) v(xcolumn.xarray.rg0)
+* Cap the time step at 20 ns, since a long step that ngspice then rejects
+* sends Icarus back in time, which its shim reports as an error.
+tran 10n 726u 0 20n
+meas tran diode0_power_down find v(diode0) at=0.99u
+meas tran rg0_power_down find v(xcolumn.xarray.rg0) at=0.99u
+meas tran diode0_first_reset find v(diode0) at=10u
+meas tran rg0_first_reset find v(xcolumn.xarray.rg0) at=10u
+  meas tran out0 find v(out) when v(strobe)=0.9 rise=33
+  meas tran hold0 find v(xcolumn.xblocks.hold) when v(strobe)=0.9 rise=33
+  meas tran out1 find v(out) when v(strobe)=0.9 rise=34
+  meas tran hold1 find v(xcolumn.xblocks.hold) when v(strobe)=0.9 rise=34
+  meas tran out2 find v(out) when v(strobe)=0.9 rise=35
+  meas tran hold2 find v(xcolumn.xblocks.hold) when v(strobe)=0.9 rise=35
+  meas tran out3 find v(out) when v(strobe)=0.9 rise=36
+  meas tran hold3 find v(xcolumn.xblocks.hold) when v(strobe)=0.9 rise=36
+  meas tran out4 find v(out) when v(strobe)=0.9 rise=37
+  meas tran hold4 find v(xcolumn.xblocks.hold) when v(strobe)=0.9 rise=37
+  meas tran out5 find v(out) when v(strobe)=0.9 rise=38
+  meas tran hold5 find v(xcolumn.xblocks.hold) when v(strobe)=0.9 rise=38
+  meas tran out6 find v(out) when v(strobe)=0.9 rise=39
+  meas tran hold6 find v(xcolumn.xblocks.hold) when v(strobe)=0.9 rise=39
+  meas tran out7 find v(out) when v(strobe)=0.9 rise=40
+  meas tran hold7 find v(xcolumn.xblocks.hold) when v(strobe)=0.9 rise=40
+  meas tran out8 find v(out) when v(strobe)=0.9 rise=41
+  meas tran hold8 find v(xcolumn.xblocks.hold) when v(strobe)=0.9 rise=41
+  meas tran out9 find v(out) when v(strobe)=0.9 rise=42
+  meas tran hold9 find v(xcolumn.xblocks.hold) when v(strobe)=0.9 rise=42
+  meas tran out10 find v(out) when v(strobe)=0.9 rise=43
+  meas tran hold10 find v(xcolumn.xblocks.hold) when v(strobe)=0.9 rise=43
+  meas tran out11 find v(out) when v(strobe)=0.9 rise=44
+  meas tran hold11 find v(xcolumn.xblocks.hold) when v(strobe)=0.9 rise=44
+  meas tran out12 find v(out) when v(strobe)=0.9 rise=45
+  meas tran hold12 find v(xcolumn.xblocks.hold) when v(strobe)=0.9 rise=45
+  meas tran out13 find v(out) when v(strobe)=0.9 rise=46
+  meas tran hold13 find v(xcolumn.xblocks.hold) when v(strobe)=0.9 rise=46
+  meas tran out14 find v(out) when v(strobe)=0.9 rise=47
+  meas tran hold14 find v(xcolumn.xblocks.hold) when v(strobe)=0.9 rise=47
+  meas tran out15 find v(out) when v(strobe)=0.9 rise=48
+  meas tran hold15 find v(xcolumn.xblocks.hold) when v(strobe)=0.9 rise=48
+* levels by photocurrent, dark first
+let out_level = vector(16)
+let hold_level = vector(16)
+compose out_level values out2 out7 out12 out4 out10 out0 out14 out6 out11 out3 out8 out15 out1 out13 out5 out9
+compose hold_level values hold2 hold7 hold12 hold4 hold10 hold0 hold14 hold6 hold11 hold3 hold8 hold15 hold1 hold13 hold5 hold9
+let index = vector(16)
+let n = 16
+let x_mean = mean(index)
+let y_mean = mean(out_level)
+let slope = mean((index - x_mean)*(out_level - y_mean))/mean((index - x_mean)^2)
+let residual = out_level - (y_mean + slope*(index - x_mean))
+let inl_mv = 1000*vecmax(abs(residual))
+let span_out = vecmax(out_level) - vecmin(out_level)
+let inl_pct = 100*inl_mv/(1000*span_out)
+let span_mv = 1000*(vecmax(hold_level) - vecmin(hold_level))
+let ordered = 1
+let j = 1
+while j < 16
+  if out_level[j] < out_level[j-1]
+    let ordered = ordered + 1
+  end
+  let j = j + 1
+end
+let levels = ordered
+echo "levels = $&levels"
+echo "inl_mv = $&inl_mv"
+echo "inl_pct = $&inl_pct"
+echo "span_mv = $&span_mv"
+.endc
+.end

@@ -14,7 +14,7 @@ Urbisk is the readout of one pixel column for a low-power, always-on image senso
 
 ## State of the design
 
-Every analog block exists as a first-cut schematic, and the column netlist joins them. The sequencer runs in ngspice through `d_cosim` and Icarus in its own timing bench, but no column bench drives the column through it yet.
+Every analog block exists as a first-cut schematic, and the column netlist joins them. The sequencer runs in ngspice through `d_cosim` and Icarus, in its own timing bench and in the column bench. In the column bench ngspice's Icarus shim reports time-reversal errors after rejected time steps, so the sign-off counts that run as void.
 
 | Block | Form | State |
 |---|---|---|
@@ -34,7 +34,9 @@ The figures below come from `signoff sim signoff/urbisk.toml BENCH --corner CORN
 
 | Row | Limit | Figure | Corner | Bench | Source |
 |---|---|---|---|---|---|
-| function_typical | 16 levels | not measured | | column (not built) | |
+| function_typical | 16 levels | 16 levels in a run voided by cosimulation errors | tt_1v80_27c | column | schematic |
+| linearity | 3 mV | 2.55 mV in the same voided run | tt_1v80_27c | column | schematic |
+| swing | 300 mV | 377 mV in the same voided run | tt_1v80_27c | column | schematic |
 | reset_settle | 2 mV | 1.46 mV | tt_1v80_27c | settle | schematic |
 | reset_settle | 2 mV | 19.3 mV, missed | ss_1v70_m20c | settle | schematic |
 | reset_settle | 2 mV | 2.48 mV, missed | ff_1v90_70c | settle | schematic |
