@@ -19,7 +19,7 @@ build/netlists/%.spice: xschem/%.sch
 test:
 	python3 -m pytest -q tests
 
-signoff: netlists
+signoff: netlists cosim
 	signoff run signoff/urbisk.toml
 
 check: test signoff
