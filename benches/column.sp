@@ -28,8 +28,8 @@ xcolumn vdd 0 vref iref power_down reset sample
 
 .control
 save v(out) v(strobe) v(xcolumn.xblocks.hold) v(diode0) v(xcolumn.xarray.rg0)
-* Cap the time step at 20 ns, since a long step that ngspice then rejects
-* sends Icarus back in time, which its shim reports as an error.
+* Cap the time step at 20 ns to cut down the rejected steps that send Icarus
+* back in time, which its shim reports as errors. Some remain in the full run.
 tran 10n 726u 0 20n
 meas tran diode0_power_down find v(diode0) at=0.99u
 meas tran rg0_power_down find v(xcolumn.xarray.rg0) at=0.99u
