@@ -1,13 +1,7 @@
 column: three frames through the sequencer, sixteen levels in a scrambled order, the last frame judged
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../build/netlists/urbisk_pixel.spice
-.include ../build/netlists/urbisk_ota.spice
-.include ../build/netlists/urbisk_sink.spice
-.include ../build/netlists/urbisk_bias.spice
-.include ../build/netlists/urbisk_sample_hold.spice
-.include ../build/netlists/urbisk_buffer.spice
-.include ../spice/urbisk_column.spice
+.include column_cells.spice
 .param vdd=1.8
 .param iph0=6.0p iph1=14.4p iph2=0 iph3=10.8p iph4=3.6p iph5=16.8p iph6=8.4p iph7=1.2p iph8=12.0p iph9=18.0p iph10=4.8p iph11=9.6p iph12=2.4p iph13=15.6p iph14=7.2p iph15=13.2p
 .option gmin=1e-18

@@ -1,13 +1,7 @@
 standby: column supply and reference current in power-down
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../build/netlists/urbisk_pixel.spice
-.include ../build/netlists/urbisk_ota.spice
-.include ../build/netlists/urbisk_sink.spice
-.include ../build/netlists/urbisk_bias.spice
-.include ../build/netlists/urbisk_sample_hold.spice
-.include ../build/netlists/urbisk_buffer.spice
-.include ../spice/urbisk_column.spice
+.include column_cells.spice
 .param vdd=1.8
 .param iph0=0 iph1=0 iph2=0 iph3=0 iph4=0 iph5=0 iph6=0 iph7=0 iph8=0 iph9=0 iph10=0 iph11=0 iph12=0 iph13=0 iph14=0 iph15=0
 .option gmin=1e-18
