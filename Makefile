@@ -7,6 +7,8 @@ NETLISTS := $(CELLS:%=build/netlists/%.spice)
 all: netlists
 
 include mk/sequencer.mk
+include mk/layout.mk
+include mk/blocks.mk
 
 netlists: $(NETLISTS)
 
@@ -27,10 +29,9 @@ check: test sequencer-timing signoff
 # The crossings outside the locked corners run once by hand, and their
 # results are recorded in the crossings note under doc.
 CROSSING_BENCHES := settle loop noise standby
-crossings: netlists
-	-signoff sim -j 4 signoff/urbisk.toml $(CROSSING_BENCHES) --corner ff_1v90_70c --at vdd=1.7 --out build/crossings/ff_1v70_70c
-	-signoff sim -j 4 signoff/urbisk.toml $(CROSSING_BENCHES) --corner tt_1v80_27c --at vdd=1.7 --at temp=-20 --out build/crossings/tt_1v70_m20c
-	-signoff sim -j 4 signoff/urbisk.toml $(CROSSING_BENCHES) --corner ss_1v70_m20c --at temp=70 --out build/crossings/ss_1v70_70c
+CROSSING_CORNERS := ff_1v70_70c,tt_1v70_m20c,ss_1v70_70c,ss_1v70_m20c_passives_low,ff_1v90_70c_passives_high
+crossings: netlists layouts
+	-signoff sim -j 4 signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --out build/crossings
 
 clean:
 	rm -rf build

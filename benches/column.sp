@@ -17,7 +17,7 @@ vrun_source run 0 pwl(0 0 1u 0 1.0002u {vdd})
 vmode_source mode 0 0
 .include cosim/sequencer_drive.spice
 
-xcolumn vdd 0 vref iref power_down reset sample
+xcolumn vdd 0 vref iref power_down standby reset sample
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + rge_b0 rge_b1 rge_b2 rge_b3 rge_b4 rge_b5 rge_b6 rge_b7 rge_b8 rge_b9 rge_b10 rge_b11 rge_b12 rge_b13 rge_b14 rge_b15
 + rge0 rge1 rge2 rge3 rge4 rge5 rge6 rge7 rge8 rge9 rge10 rge11 rge12 rge13 rge14 rge15
@@ -26,7 +26,9 @@ xcolumn vdd 0 vref iref power_down reset sample
 
 .control
 save v(out) v(strobe) v(xcolumn.xblocks.hold) v(diode0) v(xcolumn.xarray.rg0) v(xcolumn.xarray.rg2) v(vdd)
-+ v(sel0) v(sample) v(reset) v(rge_b0) v(rge0)
++ v(sel0) v(sample) v(reset) v(rge_b0) v(rge0) v(xcolumn.column)
++ v(xcolumn.xblocks.bias_n) v(xcolumn.xblocks.bias_n_filtered) v(xcolumn.xblocks.bias_p)
++ v(xcolumn.xblocks.bias_cn) v(xcolumn.xblocks.bias_cp)
 * Keep the time step under the 25 ns output delay of the sequencer, so that
 * d_cosim never cuts back a step that Icarus has already passed.
 tran 10n 726u 0 20n
@@ -137,5 +139,26 @@ while j < 8
   let j = j + 1
 end
 echo "sequencer_edge_errors = $&edge_errors"
+
+* bias lines at row 0 of frame 3 against their level at the end of row 15
+* of frame 2, after the 48 idle rows
+meas tran row15_strobe when v(strobe)=0.9 rise=32
+let bias_worst_mv = 0
+foreach line bias_n bias_n_filtered bias_p bias_cn bias_cp
+  meas tran before find v(xcolumn.xblocks.$line) at=$&row15_strobe
+  meas tran after find v(xcolumn.xblocks.$line) at=$&sel0_rise
+  let change = 1000*(after - before)
+  echo "{$line}_row0_change_mv = $&change"
+  let bias_worst_mv = max(bias_worst_mv, abs(change))
+end
+echo "bias_row0_change_mv = $&bias_worst_mv"
+
+* column level at the end of reset, row 0 of frame 3 against row 15 of frame 2
+meas tran column_row15 find v(xcolumn.column) when v(reset)=0.9 fall=32
+meas tran column_row0 find v(xcolumn.column) when v(reset)=0.9 fall=33
+let row0_row15_mv = 1000*(column_row0 - column_row15)
+echo "column_row15_reset_v = $&column_row15"
+echo "column_row0_reset_v = $&column_row0"
+echo "row0_row15_mv = $&row0_row15_mv"
 .endc
 .end

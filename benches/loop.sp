@@ -8,6 +8,7 @@ loop: reset loop gain at the gate bus by Tian's method, dark, full scale and M1 
 
 * row 0 in reset, the other rows unselected with their reset gates open and stepped
 vpower_down power_down 0 0
+vstandby standby 0 0
 vreset reset 0 {vdd}
 vsample sample 0 0
 vsel sel0 0 {vdd}
@@ -20,7 +21,7 @@ xarray vdd 0 column gate_bus_array
 + rge_b0 vdd_logic vdd_logic vdd_logic vdd_logic vdd_logic vdd_logic vdd_logic vdd_logic vdd_logic vdd_logic vdd_logic vdd_logic vdd_logic vdd_logic vdd_logic
 + rge0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + diode0 diode1 diode2 diode3 diode4 diode5 diode6 diode7 diode8 diode9 diode10 diode11 diode12 diode13 diode14 diode15 urbisk_array
-xblocks vdd 0 vref iref power_down reset sample column gate_bus out urbisk_column_blocks
+xblocks vdd 0 vref iref power_down standby reset sample column gate_bus out urbisk_column_blocks
 
 * Tie each unselected follower and the hold node to the column through 100 Tohm,
 * since only attoamperes hold them at ss and -20 C and Newton fails there.

@@ -9,12 +9,13 @@ noise: closed reset loop at its settled point, dark and full scale
 
 * row 0 in reset, the other rows unselected with their reset gates open and stepped
 vpower_down power_down 0 0
+vstandby standby 0 0
 vreset reset 0 {vdd}
 vsample sample 0 0
 vsel sel0 0 {vdd}
 vrge_b rge_b0 0 0
 vrge rge0 0 {vdd}
-xcolumn vdd 0 vref iref power_down reset sample
+xcolumn vdd 0 vref iref power_down standby reset sample
 + sel0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + rge_b0 vdd_logic vdd_logic vdd_logic vdd_logic vdd_logic vdd_logic vdd_logic vdd_logic vdd_logic vdd_logic vdd_logic vdd_logic vdd_logic vdd_logic vdd_logic
 + rge0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0

@@ -9,6 +9,7 @@ power: column supply over three rows in signal mode
 
 * standby until 1 us, 80 cycles of wake-up, then rows 0 to 2 in signal mode from 5 us
 vpower_down_source power_down_source 0 pwl(0 {vdd} 1u {vdd} 1.0002u 0)
+vstandby_source standby_source 0 pwl(0 {vdd} 1u {vdd} 1.0002u 0)
 vsample_source sample_source 0 pwl(0 0 5.2000u 0 5.2002u {vdd} 6.2000u {vdd} 6.2002u 0 10.2000u 0 10.2002u {vdd} 11.2000u {vdd} 11.2002u 0 15.2000u 0 15.2002u {vdd} 16.2000u {vdd} 16.2002u 0)
 vreset_source reset_source 0 pwl(0 0 6.2000u 0 6.2002u {vdd} 8.3000u {vdd} 8.3002u 0 11.2000u 0 11.2002u {vdd} 13.3000u {vdd} 13.3002u 0 16.2000u 0 16.2002u {vdd} 18.3000u {vdd} 18.3002u 0)
 vsel0_source sel0_source 0 pwl(0 0 5.0500u 0 5.0502u {vdd} 9.9500u {vdd} 9.9502u 0)
@@ -23,6 +24,7 @@ vrge2_source rge2_source 0 pwl(0 {vdd} 18.2500u {vdd} 18.2502u 0)
 vrge_b_idle_source rge_b_idle_source 0 pwl(0 0 5u 0 5.0002u {vdd})
 vrge_idle_source rge_idle_source 0 {vdd}
 xdrive_power_down power_down_source 0 0 vdd_logic vdd_logic power_down sky130_fd_sc_hd__buf_1
+xdrive_standby standby_source 0 0 vdd_logic vdd_logic standby sky130_fd_sc_hd__buf_1
 xdrive_sample sample_source 0 0 vdd_logic vdd_logic sample sky130_fd_sc_hd__buf_1
 xdrive_reset reset_source 0 0 vdd_logic vdd_logic reset sky130_fd_sc_hd__buf_1
 xdrive_sel0 sel0_source 0 0 vdd_logic vdd_logic sel0 sky130_fd_sc_hd__buf_1
@@ -37,7 +39,7 @@ xdrive_rge2 rge2_source 0 0 vdd_logic vdd_logic rge2 sky130_fd_sc_hd__buf_1
 xdrive_rge_b_idle rge_b_idle_source 0 0 vdd_logic vdd_logic rge_b_idle sky130_fd_sc_hd__buf_1
 xdrive_rge_idle rge_idle_source 0 0 vdd_logic vdd_logic rge_idle sky130_fd_sc_hd__buf_1
 
-xcolumn vdd 0 vref iref power_down reset sample
+xcolumn vdd 0 vref iref power_down standby reset sample
 + sel0 sel1 sel2 0 0 0 0 0 0 0 0 0 0 0 0 0
 + rge_b0 rge_b1 rge_b2 rge_b_idle rge_b_idle rge_b_idle rge_b_idle rge_b_idle rge_b_idle rge_b_idle rge_b_idle rge_b_idle rge_b_idle rge_b_idle rge_b_idle rge_b_idle
 + rge0 rge1 rge2 rge_idle rge_idle rge_idle rge_idle rge_idle rge_idle rge_idle rge_idle rge_idle rge_idle rge_idle rge_idle rge_idle

@@ -26,6 +26,7 @@ vmode mode vss pwl(0 {mode*vdd} 40u {mode*vdd} 40.01u {(1-mode)*vdd})
 
 * control loads
 cpower_down power_down vss 20f
+cstandby standby vss 20f
 creset reset vss 20f
 csample sample vss 20f
 cstrobe strobe vss 20f
@@ -81,7 +82,7 @@ crge15 rge15 vss 20f
 
 .control
 set num_threads=1
-save power_down reset sample strobe sel0 sel3 sel15
+save power_down standby reset sample strobe sel0 sel3 sel15
 + rge_b0 rge_b1 rge_b2 rge_b3 rge_b4 rge_b5 rge_b6 rge_b7 rge_b8 rge_b9 rge_b10 rge_b11 rge_b12 rge_b13 rge_b14 rge_b15
 + rge0 rge1 rge2 rge3 rge4 rge5 rge6 rge7 rge8 rge9 rge10 rge11 rge12 rge13 rge14 rge15
 
@@ -123,6 +124,9 @@ let next_reset_shift = -20 * cycle * (1 - first_mode)
 let first_standby_power_down = -1
 meas tran first_standby_power_down find v(power_down) at=1u
 let standby_errors = (first_standby_power_down lt threshold)
+let first_standby = -1
+meas tran first_standby find v(standby) at=1u
+let standby_errors = standby_errors + (first_standby lt threshold)
 foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let level = 10
   meas tran level find v(rge_b$row) at=1u
@@ -136,6 +140,9 @@ end
 let wake_start = -1
 meas tran wake_start when v(power_down)=$&threshold fall=1
 let first_frame_timing_errors = off(wake_start, wake)
+let bias_wake = -1
+meas tran bias_wake when v(standby)=$&threshold fall=1
+let first_frame_timing_errors = first_frame_timing_errors + off(bias_wake, wake)
 foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let edge = -1
   meas tran edge when v(rge_b$row)=$&threshold rise=1
@@ -219,7 +226,7 @@ meas tran idle_power_down min v(power_down) from=$&idle_begin to=$&idle_power_do
 let idle_errors = off(power_down_entry, start + 1600 * cycle)
 let idle_errors = idle_errors + off(next_wake_start, start + 6320 * cycle)
 let idle_errors = idle_errors + (idle_power_down lt threshold)
-foreach signal reset sample strobe sel0 sel15
+foreach signal standby reset sample strobe sel0 sel15
   let highest = 10
   meas tran highest max v($signal) from=$&idle_begin to=$&idle_end
   let idle_errors = idle_errors + (highest gt threshold)
@@ -284,6 +291,15 @@ meas tran standby_sel_fall when v(sel3)=$&threshold fall=2
 meas tran standby_rge_b_fall when v(rge_b0)=$&threshold fall=3
 meas tran standby_rge_rise when v(rge0)=$&threshold rise=2
 meas tran standby_power_down_fall when v(power_down)=$&threshold fall=3
+let standby_rise = -1
+let standby_fall = -1
+let standby_level = -1
+meas tran standby_rise when v(standby)=$&threshold rise=1
+meas tran standby_fall when v(standby)=$&threshold fall=2
+meas tran standby_level min v(standby) from=$&standby_begin to=$&standby_power_down_end
+let standby_errors = standby_errors + off(standby_rise, standby_entry)
+let standby_errors = standby_errors + off(standby_fall, standby_wake)
+let standby_errors = standby_errors + (standby_level lt threshold)
 meas tran second_standby_power_down min v(power_down) from=$&standby_begin to=$&standby_power_down_end
 let standby_errors = standby_errors + off(standby_power_down_rise, standby_entry)
 let standby_errors = standby_errors + off(standby_sel_fall, standby_entry)

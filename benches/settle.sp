@@ -15,6 +15,7 @@ settle: one row reset from 0.6 V, 0.3 V and 0.1 V below the closed-loop level, d
 * operating point gives the closed-loop level. It opens at 0.2 us, the
 * photodiode is discharged from 0.6 us, and the judged row starts at 2 us.
 vpower_down_source power_down_source 0 0
+vstandby standby 0 0
 vreset_source reset_source 0 pwl(0 {vdd} 0.25u {vdd} 0.2502u 0 3.2u 0 3.2002u {vdd} 5.3u {vdd} 5.3002u 0)
 vsample_source sample_source 0 pwl(0 0 2.2u 0 2.2002u {vdd} 3.2u {vdd} 3.2002u 0)
 vsel_source sel_source 0 pwl(0 {vdd} 0.5u {vdd} 0.5002u 0 2.05u 0 2.0502u {vdd} 6.95u {vdd} 6.9502u 0)
@@ -30,7 +31,7 @@ xdrive_rge rge_source 0 0 vdd_logic vdd_logic rge0 sky130_fd_sc_hd__buf_1
 idischarge0 diode0 0 pwl(0 0 0.6u 0 0.601u {discharge} 1.6u {discharge} 1.601u 0)
 
 * rows 1 to 15 unselected, their reset gates open and stepped
-xcolumn vdd 0 vref iref power_down reset sample
+xcolumn vdd 0 vref iref power_down standby reset sample
 + sel0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + rge_b0 vdd_logic vdd_logic vdd_logic vdd_logic vdd_logic vdd_logic vdd_logic vdd_logic vdd_logic vdd_logic vdd_logic vdd_logic vdd_logic vdd_logic vdd_logic
 + rge0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0

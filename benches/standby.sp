@@ -18,7 +18,7 @@ xdrive_power_down power_down_source 0 0 vdd_logic vdd_logic power_down sky130_fd
 xdrive_low low_source 0 0 vdd_logic vdd_logic low sky130_fd_sc_hd__buf_1
 xdrive_high high_source 0 0 vdd_logic vdd_logic high sky130_fd_sc_hd__buf_1
 
-xcolumn vdd 0 vref iref power_down low low
+xcolumn vdd 0 vref iref power_down high low low
 + low low low low low low low low low low low low low low low low
 + low low low low low low low low low low low low low low low low
 + high high high high high high high high high high high high high high high high

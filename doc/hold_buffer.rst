@@ -8,8 +8,11 @@ The sample-and-hold ``urbisk_sample_hold`` copies the column line onto a
 1 pF MIM capacitor through a transmission gate and keeps it there until the
 output valid strobe. The output buffer ``urbisk_buffer`` is a pfet source
 follower that drives the 1 pF output load from the held value. Both cells are
-xschem schematics netlisted to ``build/netlists``. They have no symbols because
-the column netlist instantiates the subcircuits by name.
+xschem schematics netlisted to ``build/netlists``, and each has a symbol beside
+its schematic (``xschem/urbisk_sample_hold.sym`` and
+``xschem/urbisk_buffer.sym``). The netlister takes the port order of the
+``.subckt`` line from the symbol, so the column netlist and the block bench,
+which instantiate the subcircuits by name, keep their order.
 
 Over the hold range of 0.15 V to 0.45 V the nfet of the transmission gate does
 all of the conduction. The pfet stays below its threshold there and adds only
@@ -31,6 +34,8 @@ driven by ``power_down`` directly, so the cell needs no complement.
 
 Ports
 -----
+
+The ports are listed in the order of the subcircuit and of the symbol pins.
 
 .. list-table:: ``urbisk_sample_hold``
    :header-rows: 1
@@ -197,14 +202,18 @@ Results
 
 The netlists and the run at typical are made from the project root by::
 
-   mkdir -p $HOME/.xschem build/netlists
-   xschem -n -s -q -x --rcfile $PDK_ROOT/sky130A/libs.tech/xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlists xschem/urbisk_sample_hold.sch
-   xschem -n -s -q -x --rcfile $PDK_ROOT/sky130A/libs.tech/xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlists xschem/urbisk_buffer.sch
-   ngspice -b benches/hold_buffer.sp
+   make netlists
+   make hold-buffer
 
-The other corners use the same deck with the ``.param vdd``, ``.lib`` section
-and ``.temp`` lines changed by hand. One run takes about 11 s. The figures
-below are from the schematic.
+``make hold-buffer`` runs the bench with ngspice in batch mode on one thread,
+after the two netlists, and keeps the log in ``build/hold_buffer.log``. It fails
+when the log reports an ngspice error or a failed measure, or when one of the
+seven figures is missing, and it prints the figures at the end. One run takes
+about 9 s.
+
+The other corners were run by hand on the same netlists, with the
+``.param vdd``, ``.lib`` section and ``.temp`` lines of the deck changed. All
+figures below are from the schematic.
 
 .. list-table:: Schematic figures
    :header-rows: 1
@@ -217,7 +226,7 @@ below are from the schematic.
      - ``gain``
      - ``buffer_ua``
      - ``standby_na``
-   * - tt, 1.8 V, 27 C
+   * - tt, 1.8 V, 27 C (``make hold-buffer``, schematic, tt)
      - 0.0227
      - 0.0189
      - 0.0302

@@ -7,6 +7,7 @@ module urbisk_sequencer (
     input  wire logic        run,
     input  wire logic        mode,
     output logic             power_down,
+    output logic             standby,
     output logic             reset,
     output logic             sample,
     output logic             strobe,
@@ -70,31 +71,31 @@ module urbisk_sequencer (
     logic [6:0] cycle;
     logic [5:0] row;
     logic       frame_mode;
-    logic       standby;
+    logic       parked;
     logic [6:0] cycle_next;
     logic [5:0] row_next;
     logic       frame_mode_next;
-    logic       standby_next;
+    logic       parked_next;
 
     // A falling run enters power-down at once, even inside a row. The
     // stopped sequencer parks one cycle before the wake-up wait, so that a
-    // rising run always gives the full 80 cycles before row 0. Standby
-    // lasts until row 0 starts.
+    // rising run always gives the full 80 cycles before row 0. The reset
+    // gates stay parked until row 0 starts.
     always_comb begin
         cycle_next      = cycle;
         row_next        = row;
         frame_mode_next = frame_mode;
-        standby_next    = standby;
+        parked_next     = parked;
         if (!run_sync) begin
             cycle_next   = STOP_CYCLE;
             row_next     = WAKE_ROW;
-            standby_next = 1'b1;
+            parked_next  = 1'b1;
         end else if (cycle == 7'(ROW_CYCLES - 1)) begin
             cycle_next = 7'd0;
             row_next   = row + 6'd1;
             if (row == WAKE_ROW) begin
                 frame_mode_next = mode_sync;
-                standby_next    = 1'b0;
+                parked_next     = 1'b0;
             end
         end else begin
             cycle_next = cycle + 7'd1;
@@ -104,6 +105,7 @@ module urbisk_sequencer (
     // output decode of the next state
     logic        active_next;
     logic        power_down_next;
+    logic        standby_next;
     logic        reset_next;
     logic        sample_next;
     logic        strobe_next;
@@ -127,6 +129,8 @@ module urbisk_sequencer (
         active_next     = row_next < 6'(ACTIVE_ROWS);
         power_down_next = !active_next
                           && !((row_next == WAKE_ROW) && (cycle_next >= WAKE_START));
+        // the bias bank wakes with the wait, so its lines settle before row 0
+        standby_next    = !run_sync;
         if (frame_mode_next) begin
             sample_next    = in_window(cycle_next, RESET_SAMPLE_FIRST, RESET_SAMPLE_LAST);
             reset_next     = in_window(cycle_next, RESET_RESET_FIRST, RESET_RESET_LAST);
@@ -144,9 +148,9 @@ module urbisk_sequencer (
         reset_next  = reset_next && active_next;
         strobe_next = active_next && (cycle_next == STROBE_CYCLE);
 
-        // rge_b high outside standby and the loop
+        // rge_b high outside standby, its wait and the loop
         sel_next   = '0;
-        rge_b_next = {16{!standby_next}};
+        rge_b_next = {16{!parked_next}};
         rge_next   = rge;
         if (active_next) begin
             if (in_window(cycle_next, SELECT_FIRST, SELECT_LAST)) begin
@@ -166,7 +170,7 @@ module urbisk_sequencer (
         // Raise every rge one cycle after standby has pulled every rge_b
         // low, so that M4 takes the edge, and keep it high until the end of
         // its row's first reset, so that a parked rg is never stepped.
-        if (standby) begin
+        if (parked) begin
             rge_next = '1;
         end
     end
@@ -177,8 +181,9 @@ module urbisk_sequencer (
             cycle      <= STOP_CYCLE;
             row        <= WAKE_ROW;
             frame_mode <= 1'b0;
-            standby    <= 1'b1;
+            parked     <= 1'b1;
             power_down <= 1'b1;
+            standby    <= 1'b1;
             reset      <= 1'b0;
             sample     <= 1'b0;
             strobe     <= 1'b0;
@@ -189,8 +194,9 @@ module urbisk_sequencer (
             cycle      <= cycle_next;
             row        <= row_next;
             frame_mode <= frame_mode_next;
-            standby    <= standby_next;
+            parked     <= parked_next;
             power_down <= power_down_next;
+            standby    <= standby_next;
             reset      <= reset_next;
             sample     <= sample_next;
             strobe     <= strobe_next;

@@ -76,18 +76,20 @@ cgate_bus15 gate_bus vss 1.5f
 .ends
 
 * column-level blocks, 40 um from the array
-.subckt urbisk_column_blocks vdd vss vref iref power_down reset sample column gate_bus out
+.subckt urbisk_column_blocks vdd vss vref iref power_down standby reset sample column gate_bus out
 ccolumn_route column vss 6f
 cgate_bus_route gate_bus vss 6f
 chold_route hold vss 3f
-xbias vdd vss iref power_down bias_n bias_p bias_cn bias_cp urbisk_bias
-xota vdd vss column vref bias_n bias_p bias_cn bias_cp reset sample power_down gate_bus urbisk_ota
+* The folding devices take bias_n through its filter, the bias bank's own
+* copies take it straight from the sink's reference diode.
+xbias vdd vss iref standby bias_n bias_n_filtered bias_p bias_cn bias_cp urbisk_bias
+xota vdd vss column vref bias_n_filtered bias_p bias_cn bias_cp reset sample power_down gate_bus urbisk_ota
 xsink vdd vss column bias_n power_down urbisk_sink
 xsample_hold vdd vss column sample hold urbisk_sample_hold
 xbuffer vdd vss hold out bias_p power_down urbisk_buffer
 .ends
 
-.subckt urbisk_column vdd vss vref iref power_down reset sample
+.subckt urbisk_column vdd vss vref iref power_down standby reset sample
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + rge_b0 rge_b1 rge_b2 rge_b3 rge_b4 rge_b5 rge_b6 rge_b7 rge_b8 rge_b9 rge_b10 rge_b11 rge_b12 rge_b13 rge_b14 rge_b15
 + rge0 rge1 rge2 rge3 rge4 rge5 rge6 rge7 rge8 rge9 rge10 rge11 rge12 rge13 rge14 rge15
@@ -98,5 +100,5 @@ xarray vdd vss column gate_bus
 + rge_b0 rge_b1 rge_b2 rge_b3 rge_b4 rge_b5 rge_b6 rge_b7 rge_b8 rge_b9 rge_b10 rge_b11 rge_b12 rge_b13 rge_b14 rge_b15
 + rge0 rge1 rge2 rge3 rge4 rge5 rge6 rge7 rge8 rge9 rge10 rge11 rge12 rge13 rge14 rge15
 + diode0 diode1 diode2 diode3 diode4 diode5 diode6 diode7 diode8 diode9 diode10 diode11 diode12 diode13 diode14 diode15 urbisk_array
-xblocks vdd vss vref iref power_down reset sample column gate_bus out urbisk_column_blocks
+xblocks vdd vss vref iref power_down standby reset sample column gate_bus out urbisk_column_blocks
 .ends

@@ -5,13 +5,47 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -400 -600 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} -400 -560 0 0 {name=p2 lab=vss}
-C {devices/ipin.sym} -400 -500 0 0 {name=p3 lab=hold}
-C {devices/opin.sym} -400 -460 0 0 {name=p4 lab=out}
-C {devices/ipin.sym} -400 -400 0 0 {name=p5 lab=bias_p}
-C {devices/ipin.sym} -400 -360 0 0 {name=p6 lab=power_down}
-T {current source, three bias units} -20 -420 0 0 0.3 0.3 {}
+N -400 -540 -320 -540 {lab=vdd}
+N -320 -540 -320 -510 {lab=vdd}
+N -320 -450 -320 -430 {lab=vss}
+N -400 -430 -320 -430 {lab=vss}
+N -400 -360 -200 -360 {lab=bias_p}
+N -200 -360 -60 -360 {lab=bias_p}
+N -60 -360 140 -360 {lab=bias_p}
+N 140 -360 340 -360 {lab=bias_p}
+N -60 -360 -60 -300 {lab=bias_p}
+N -60 -300 -20 -300 {lab=bias_p}
+N 140 -360 140 -300 {lab=bias_p}
+N 140 -300 180 -300 {lab=bias_p}
+N 340 -360 340 -300 {lab=bias_p}
+N 340 -300 380 -300 {lab=bias_p}
+N 20 -330 20 -300 {lab=vdd}
+N 220 -330 220 -300 {lab=vdd}
+N 420 -330 420 -300 {lab=vdd}
+N 20 -270 20 -220 {lab=feed}
+N 220 -270 220 -220 {lab=feed}
+N 420 -270 420 -220 {lab=feed}
+N 20 -220 120 -220 {lab=feed}
+N 120 -220 220 -220 {lab=feed}
+N 220 -220 320 -220 {lab=feed}
+N 320 -220 420 -220 {lab=feed}
+N 320 -220 320 -150 {lab=feed}
+N -400 -120 -100 -120 {lab=power_down}
+N -100 -120 280 -120 {lab=power_down}
+N 320 -90 320 -20 {lab=out}
+N 320 -20 320 30 {lab=out}
+N 320 30 320 60 {lab=out}
+N 320 -20 600 -20 {lab=out}
+N 600 -20 760 -20 {lab=out}
+N -400 60 0 60 {lab=hold}
+N 0 60 280 60 {lab=hold}
+C {devices/iopin.sym} -400 -540 0 1 {name=p1 lab=vdd}
+C {devices/iopin.sym} -400 -430 0 1 {name=p2 lab=vss}
+C {devices/ipin.sym} -400 60 0 0 {name=p3 lab=hold}
+C {devices/opin.sym} 760 -20 0 0 {name=p4 lab=out}
+C {devices/ipin.sym} -400 -360 0 0 {name=p5 lab=bias_p}
+C {devices/ipin.sym} -400 -120 0 0 {name=p6 lab=power_down}
+T {current source, three bias units} -40 -430 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=Msource_1
 L=2
 W=2
@@ -27,11 +61,8 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 -330 0 1 {name=l1 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -20 -300 0 0 {name=l2 sig_type=std_logic lab=bias_p}
-C {devices/lab_pin.sym} 20 -270 0 1 {name=l3 sig_type=std_logic lab=feed}
-C {devices/lab_pin.sym} 20 -300 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {W=2 L=2: bias unit, 0.5 uA} -20 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=Msource_2
+T {bias unit, 0.5 uA} 30 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=Msource_2
 L=2
 W=2
 nf=1
@@ -45,12 +76,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 -330 0 1 {name=l5 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 280 -300 0 0 {name=l6 sig_type=std_logic lab=bias_p}
-C {devices/lab_pin.sym} 320 -270 0 1 {name=l7 sig_type=std_logic lab=feed}
-C {devices/lab_pin.sym} 320 -300 0 1 {name=l8 sig_type=std_logic lab=vdd}
-T {W=2 L=2: bias unit, 0.5 uA} 280 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=Msource_3
+C {devices/lab_pin.sym} 220 -330 0 1 {name=l2 sig_type=std_logic lab=vdd}
+T {bias unit, 0.5 uA} 230 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -300 0 0 {name=Msource_3
 L=2
 W=2
 nf=1
@@ -64,13 +92,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 -330 0 1 {name=l9 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 580 -300 0 0 {name=l10 sig_type=std_logic lab=bias_p}
-C {devices/lab_pin.sym} 620 -270 0 1 {name=l11 sig_type=std_logic lab=feed}
-C {devices/lab_pin.sym} 620 -300 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {W=2 L=2: bias unit, 0.5 uA} 580 -240 0 0 0.2 0.2 {}
-T {power-down switch} -20 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=Mswitch
+C {devices/lab_pin.sym} 420 -330 0 1 {name=l3 sig_type=std_logic lab=vdd}
+T {bias unit, 0.5 uA} 430 -260 0 0 0.2 0.2 {}
+C {devices/lab_wire.sym} 80 -220 0 0 {name=l4 sig_type=std_logic lab=feed}
+T {power-down switch} 440 -180 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -120 0 0 {name=Mswitch
 L=0.5
 W=1
 nf=1
@@ -84,13 +110,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l13 sig_type=std_logic lab=feed}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l14 sig_type=std_logic lab=power_down}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l15 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l16 sig_type=std_logic lab=vdd}
-T {W=1 L=0.5: 56 mV drop at ss, L=0.15 would leak 4 nA at ff} -20 60 0 0 0.2 0.2 {}
-T {follower} -20 180 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=Mfollower
+C {devices/lab_pin.sym} 320 -120 0 1 {name=l5 sig_type=std_logic lab=vdd}
+T {56 mV drop at ss, L=0.15 would leak 4 nA at ff} 440 -140 0 0 0.2 0.2 {}
+T {follower} 100 120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 60 0 0 {name=Mfollower
 L=0.15
 W=2
 nf=1
@@ -104,33 +127,22 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 270 0 1 {name=l17 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} -20 300 0 0 {name=l18 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 20 330 0 1 {name=l19 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 300 0 1 {name=l20 sig_type=std_logic lab=out}
-T {W=2 L=0.15: vgs 0.65 V at 1.5 uA, out below 1.3 V at ss} -20 360 0 0 0.2 0.2 {}
-T {wire estimates} 880 -120 0 0 0.3 0.3 {}
-C {devices/capa.sym} 900 0 0 0 {name=Cwire_feed m=1 value=2f}
-C {devices/lab_pin.sym} 900 -30 0 1 {name=l21 sig_type=std_logic lab=feed}
-C {devices/lab_pin.sym} 900 30 0 1 {name=l22 sig_type=std_logic lab=vss}
-T {wire estimate} 880 60 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1100 0 0 0 {name=Cwire_out m=1 value=4f}
-C {devices/lab_pin.sym} 1100 -30 0 1 {name=l23 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 1100 30 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {wire estimate, to the output pin} 1080 60 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1300 0 0 0 {name=Cwire_hold m=1 value=2f}
-C {devices/lab_pin.sym} 1300 -30 0 1 {name=l25 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 1300 30 0 1 {name=l26 sig_type=std_logic lab=vss}
-T {wire estimate} 1280 60 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 300 0 0 {name=Cwire_bias_p m=1 value=3f}
-C {devices/lab_pin.sym} 900 270 0 1 {name=l27 sig_type=std_logic lab=bias_p}
-C {devices/lab_pin.sym} 900 330 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {wire estimate, across three units} 880 360 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1100 300 0 0 {name=Cwire_power_down m=1 value=2f}
-C {devices/lab_pin.sym} 1100 270 0 1 {name=l29 sig_type=std_logic lab=power_down}
-C {devices/lab_pin.sym} 1100 330 0 1 {name=l30 sig_type=std_logic lab=vss}
-T {wire estimate} 1080 360 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1300 300 0 0 {name=Cwire_vdd m=1 value=3f}
-C {devices/lab_pin.sym} 1300 270 0 1 {name=l31 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1300 330 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {wire estimate} 1280 360 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 320 90 0 1 {name=l6 sig_type=std_logic lab=vss}
+T {vgs 0.65 V at 1.5 uA, out below 1.3 V at ss} 100 160 0 0 0.2 0.2 {}
+T {n-well on the source, no body effect} 100 185 0 0 0.2 0.2 {}
+T {wire estimates} -400 -680 0 0 0.3 0.3 {}
+T {Remove the Cwire capacitors when the cell is drawn,
+since the extracted netlist carries the real loads.} -400 -640 0 0 0.2 0.2 {}
+C {devices/capa.sym} 120 -190 0 0 {name=Cwire_feed m=1 value=2f}
+C {devices/lab_pin.sym} 120 -160 0 1 {name=l7 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 600 10 0 0 {name=Cwire_out m=1 value=4f}
+C {devices/lab_pin.sym} 600 40 0 1 {name=l8 sig_type=std_logic lab=vss}
+T {to the output pin} 560 80 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 90 0 0 {name=Cwire_hold m=1 value=2f}
+C {devices/lab_pin.sym} 0 120 0 1 {name=l9 sig_type=std_logic lab=vss}
+C {devices/capa.sym} -200 -330 0 0 {name=Cwire_bias_p m=1 value=3f}
+C {devices/lab_pin.sym} -200 -300 0 1 {name=l10 sig_type=std_logic lab=vss}
+T {across three units} -240 -260 0 0 0.2 0.2 {}
+C {devices/capa.sym} -100 -90 0 0 {name=Cwire_power_down m=1 value=2f}
+C {devices/lab_pin.sym} -100 -60 0 1 {name=l11 sig_type=std_logic lab=vss}
+C {devices/capa.sym} -320 -480 0 0 {name=Cwire_vdd m=1 value=3f}

@@ -12,7 +12,7 @@ T {input pair, w=8 l=1, weak inversion for gm at 0.5 ua} 580 260 0 0 0.25 0.25 {
 T {1 to 5 top mirror limits the pull-up to about 0.2 ua} 980 280 0 0 0.25 0.25 {}
 T {pmos cascodes, raise the mirror output resistance} 1380 260 0 0 0.25 0.25 {}
 T {nmos cascodes of the folded branches} -20 660 0 0 0.25 0.25 {}
-T {folding sinks, 1 ua on f1 and 0.6 ua on f2 balance the 1 to 5 mirror} 380 680 0 0 0.25 0.25 {}
+T {folding sinks, 1 ua on f1 and 0.6 ua on f2 balance the 1 to 5 mirror, l=4 for flicker} 380 680 0 0 0.25 0.25 {}
 T {catch diode, takes the pair current that f2 cannot sink while the column is low} 980 660 0 0 0.25 0.25 {}
 T {boost switch, on only during reset} -20 1060 0 0 0.25 0.25 {}
 T {boost tail, two bias units} 180 1080 0 0 0.25 0.25 {}
@@ -20,7 +20,7 @@ T {boost pair 1 to 12, fast pull-up while the column is far below vref} 580 1060
 T {output switch opens at the end of reset} -20 1460 0 0 0.25 0.25 {}
 T {holds the ota output low between resets} 380 1480 0 0 0.25 0.25 {}
 T {clamp, holds the gate bus at vss in power-down and during sample} 580 1500 0 0 0.25 0.25 {}
-T {fixed gate bus load, keeps c_l inside its 60 to 120 ff budget} 980 1480 0 0 0.25 0.25 {}
+T {fixed gate bus load, 20 ff of the 55 ff on the gate bus, slows the ff approach} 980 1480 0 0 0.25 0.25 {}
 T {wire estimates} -20 1880 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 -800 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -760 0 0 {name=p2 lab=vss}
@@ -378,8 +378,8 @@ C {devices/lab_pin.sym} 180 800 0 0 {name=l106 lab=bias_cn}
 C {devices/lab_pin.sym} 220 830 0 1 {name=l107 lab=f2}
 C {devices/lab_pin.sym} 220 800 0 1 {name=l108 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=Mfold_1a
-L=1
-W=4
+L=4
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -396,8 +396,8 @@ C {devices/lab_pin.sym} 380 800 0 0 {name=l110 lab=bias_n}
 C {devices/lab_pin.sym} 420 830 0 1 {name=l111 lab=vss}
 C {devices/lab_pin.sym} 420 800 0 1 {name=l112 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=Mfold_1b
-L=1
-W=4
+L=4
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -414,8 +414,8 @@ C {devices/lab_pin.sym} 580 800 0 0 {name=l114 lab=bias_n}
 C {devices/lab_pin.sym} 620 830 0 1 {name=l115 lab=vss}
 C {devices/lab_pin.sym} 620 800 0 1 {name=l116 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 800 800 0 0 {name=Mfold_2
-L=1
-W=4.8
+L=4
+W=19.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -611,7 +611,7 @@ C {devices/lab_pin.sym} 620 1570 0 1 {name=l157 lab=gate_bus}
 C {devices/lab_pin.sym} 580 1600 0 0 {name=l158 lab=clamp}
 C {devices/lab_pin.sym} 620 1630 0 1 {name=l159 lab=vss}
 C {devices/lab_pin.sym} 620 1600 0 1 {name=l160 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1600 0 0 {name=Cload model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1600 0 0 {name=Cload model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 1570 0 1 {name=l163 lab=gate_bus}
 C {devices/lab_pin.sym} 1000 1630 0 1 {name=l164 lab=vss}
 C {devices/capa.sym} 0 2000 0 0 {name=Cwire_tail m=1 value=2f}

@@ -5,13 +5,14 @@ V {}
 S {}
 E {}
 T {power-down inverter, minimum logic} -20 -140 0 0 0.25 0.25 {}
-T {three bias units, about 1.5 ua column current} 380 -140 0 0 0.25 0.25 {}
-T {separate instances so that each unit draws its own mismatch} 380 -120 0 0 0.25 0.25 {}
-T {power-down switch, w=4 keeps its drop small} 980 -100 0 0 0.25 0.25 {}
+T {reference diode and three units, w=16 l=4, 0.5 ua each for 1.5 ua of column current} 380 -140 0 0 0.25 0.25 {}
+T {separate instances so that each unit draws its own mismatch, l=4 for flicker} 380 -120 0 0 0.25 0.25 {}
+T {power-down switch, w=4 keeps its drop small}
+T {the diode stays on in idle rows, since it holds bias_n for the ota and the bias bank} 380 -420 0 0 0.25 0.25 {} 980 -100 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 -600 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -560 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -400 -520 0 0 {name=p3 lab=column}
-C {devices/ipin.sym} -400 -480 0 0 {name=p4 lab=bias_n}
+C {devices/iopin.sym} -400 -480 0 0 {name=p4 lab=bias_n}
 C {devices/ipin.sym} -400 -440 0 0 {name=p5 lab=power_down}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mpower_inv_n
 L=0.15
@@ -50,8 +51,8 @@ C {devices/lab_pin.sym} 180 0 0 0 {name=l6 lab=power_down}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l7 lab=pdb}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l8 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=Msink_1
-L=1
-W=4
+L=4
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -68,8 +69,8 @@ C {devices/lab_pin.sym} 380 0 0 0 {name=l10 lab=bias_n}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l11 lab=ns}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l12 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=Msink_2
-L=1
-W=4
+L=4
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -86,8 +87,8 @@ C {devices/lab_pin.sym} 580 0 0 0 {name=l14 lab=bias_n}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l15 lab=ns}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l16 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=Msink_3
-L=1
-W=4
+L=4
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -121,3 +122,21 @@ C {devices/lab_pin.sym} 1020 -30 0 1 {name=l21 lab=ns}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l22 lab=pdb}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l24 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -300 0 0 {name=Msink_diode
+L=4
+W=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 -330 0 1 {name=l90 lab=bias_n}
+C {devices/lab_pin.sym} 380 -300 0 0 {name=l91 lab=bias_n}
+C {devices/lab_pin.sym} 420 -270 0 1 {name=l92 lab=vss}
+C {devices/lab_pin.sym} 420 -300 0 1 {name=l93 lab=vss}

@@ -6,8 +6,8 @@ asequencer_inputs [mode run] [mode_digital run_digital] sequencer_input_bridge
 
 * sequencer in icarus
 * The bits of each Verilog port are listed most significant first, and
-* power_down and rge arrive inverted.
-asequencer [mode_digital run_digital] [~power_down_digital reset_digital sample_digital
+* standby, power_down and rge arrive inverted.
+asequencer [mode_digital run_digital] [~standby_digital ~power_down_digital reset_digital sample_digital
 + strobe_digital sel15_digital sel14_digital sel13_digital sel12_digital sel11_digital sel10_digital
 + sel9_digital sel8_digital sel7_digital sel6_digital sel5_digital sel4_digital sel3_digital
 + sel2_digital sel1_digital sel0_digital ~rge15_digital ~rge14_digital ~rge13_digital ~rge12_digital
@@ -28,6 +28,7 @@ asequencer [mode_digital run_digital] [~power_down_digital reset_digital sample_
 * Keep the bridge edges near the kit buffer's 0.2 ns, since the XSPICE
 * default of 1 ns would slow every control edge.
 apower_down_bridge [power_down_digital] [power_down_bridge] sequencer_output_bridge
+astandby_bridge [standby_digital] [standby_bridge] sequencer_output_bridge
 areset_bridge [reset_digital] [reset_bridge] sequencer_output_bridge
 asample_bridge [sample_digital] [sample_bridge] sequencer_output_bridge
 astrobe_bridge [strobe_digital] [strobe_bridge] sequencer_output_bridge
@@ -84,6 +85,7 @@ arge15_bridge [rge15_digital] [rge15_bridge] sequencer_output_bridge
 
 * control buffers
 xpower_down_buffer power_down_bridge vss vss vdd_logic vdd_logic power_down sky130_fd_sc_hd__buf_2
+xstandby_buffer standby_bridge vss vss vdd_logic vdd_logic standby sky130_fd_sc_hd__buf_2
 xreset_buffer reset_bridge vss vss vdd_logic vdd_logic reset sky130_fd_sc_hd__buf_2
 xsample_buffer sample_bridge vss vss vdd_logic vdd_logic sample sky130_fd_sc_hd__buf_2
 xstrobe_buffer strobe_bridge vss vss vdd_logic vdd_logic strobe sky130_fd_sc_hd__buf_2

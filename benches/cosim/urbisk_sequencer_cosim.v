@@ -1,11 +1,11 @@
 `timescale 1ns / 1ps
 
-// The Icarus shim of d_cosim reads 32 bits of a port at most, so the 52
+// The Icarus shim of d_cosim reads 32 bits of a port at most, so the 53
 // outputs leave in two vectors. d_cosim lists the bits of each port most
 // significant first.
 module urbisk_sequencer_cosim (
     input  wire [1:0]  control,
-    output wire [19:0] phase,
+    output wire [20:0] phase,
     output wire [31:0] reset_gate
 );
 
@@ -23,6 +23,7 @@ module urbisk_sequencer_cosim (
     end
 
     wire        power_down;
+    wire        standby;
     wire        reset;
     wire        sample;
     wire        strobe;
@@ -36,6 +37,7 @@ module urbisk_sequencer_cosim (
         .run        (control[0]),
         .mode       (control[1]),
         .power_down (power_down),
+        .standby    (standby),
         .reset      (reset),
         .sample     (sample),
         .strobe     (strobe),
@@ -44,10 +46,10 @@ module urbisk_sequencer_cosim (
         .rge        (rge)
     );
 
-    // Send power_down and rge inverted and invert them back in the netlist,
+    // Send standby, power_down and rge inverted and invert them back in the netlist,
     // so that the zero that d_cosim starts from reads as standby at the
     // operating point.
-    assign phase      = {~power_down, reset, sample, strobe, sel};
+    assign phase      = {~standby, ~power_down, reset, sample, strobe, sel};
     assign reset_gate = {~rge, rge_b};
 
 endmodule

@@ -1,0 +1,31 @@
+v {xschem version=3.4.5 file_version=1.2
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -60 80 -60 {}
+L 4 80 -60 80 60 {}
+L 4 80 60 -80 60 {}
+L 4 -80 60 -80 -60 {}
+L 4 0 -80 0 -60 {}
+L 4 0 60 0 80 {}
+L 4 -100 -20 -80 -20 {}
+L 4 -100 20 -80 20 {}
+L 4 80 0 100 0 {}
+B 5 -2.5 -82.5 2.5 -77.5 {name=vdd dir=inout sim_pinnumber=1}
+B 5 -2.5 77.5 2.5 82.5 {name=vss dir=inout sim_pinnumber=2}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=column dir=in sim_pinnumber=3}
+B 5 -102.5 17.5 -97.5 22.5 {name=sample dir=in sim_pinnumber=4}
+B 5 97.5 -2.5 102.5 2.5 {name=hold dir=out sim_pinnumber=5}
+T {vdd} -10 -55 0 0 0.2 0.2 {}
+T {vss} -10 40 0 0 0.2 0.2 {}
+T {column} -75 -27 0 0 0.2 0.2 {}
+T {sample} -75 13 0 0 0.2 0.2 {}
+T {hold} 75 -7 0 1 0.2 0.2 {}
+T {@symname} 10 -95 0 0 0.2 0.2 {}
+T {@name} 10 70 0 0 0.2 0.2 {}
