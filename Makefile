@@ -21,10 +21,16 @@ build/netlists/%.spice: xschem/%.sch
 test:
 	python3 -m pytest -q tests
 
-signoff: netlists cosim
+signoff: netlists cosim layouts
 	signoff run signoff/urbisk.toml
 
-check: test sequencer-timing signoff
+# one configuration of kind analog for each drawn cell
+CELL_CONFIGS := $(DRAWN:%=signoff/%.toml)
+.PHONY: signoff-cells
+signoff-cells: netlists layouts
+	status=0; for config in $(CELL_CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+check: test sequencer-timing hold-buffer bias-filter signoff signoff-cells
 
 # The crossings outside the locked corners run once by hand, and their
 # results are recorded in the crossings note under doc.

@@ -2,14 +2,11 @@ column: three frames through the sequencer, sixteen levels in a scrambled order,
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include column_cells.spice
 .param vdd=1.8
-.param iph0=6.0p iph1=14.4p iph2=0 iph3=10.8p iph4=3.6p iph5=16.8p iph6=8.4p iph7=1.2p iph8=12.0p iph9=18.0p iph10=4.8p iph11=9.6p iph12=2.4p iph13=15.6p iph14=7.2p iph15=13.2p
 .option gmin=1e-18
-* A 1e15 ohm shunt on every node stands in for the leakage that holds the
-* unselected followers and the hold node at DC. Without it the cold slow
-* operating point fails and ngspice falls back to a transient one.
-.option rshunt=1e15
 
 .include column_setup.spice
+* sixteen levels from dark to full scale, in a scrambled order
+.param iph0={full_scale*5/15} iph1={full_scale*12/15} iph2={full_scale*0/15} iph3={full_scale*9/15} iph4={full_scale*3/15} iph5={full_scale*14/15} iph6={full_scale*7/15} iph7={full_scale*1/15} iph8={full_scale*10/15} iph9={full_scale*15/15} iph10={full_scale*4/15} iph11={full_scale*8/15} iph12={full_scale*2/15} iph13={full_scale*13/15} iph14={full_scale*6/15} iph15={full_scale*11/15}
 vss vss 0 0
 
 * sequencer, leaves standby at 1 us in signal mode

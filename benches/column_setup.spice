@@ -1,3 +1,9 @@
+* A 1e15 ohm shunt on every node stands in for the leakage that holds the
+* floating nodes at DC: the unselected followers, the hold node and the
+* plate between the two halves of each pixel's C_s. Without it the cold slow
+* operating point fails and ngspice falls back to a transient one.
+.option rshunt=1e15
+
 * full scale, the brightest level of the column bench, in every bench
 .param full_scale=18p
 .csparam full_scale={full_scale}

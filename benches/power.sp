@@ -2,10 +2,11 @@ power: column supply over three rows in signal mode
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include column_cells.spice
 .param vdd=1.8
-.param iph0=18p iph1=4p iph2=0 iph3=0 iph4=0 iph5=0 iph6=0 iph7=0 iph8=0 iph9=0 iph10=0 iph11=0 iph12=0 iph13=0 iph14=0 iph15=0
 .option gmin=1e-18
 
 .include column_setup.spice
+* row 0 at full scale, row 1 at a low level
+.param iph0={full_scale} iph1={full_scale*3/15} iph2=0 iph3=0 iph4=0 iph5=0 iph6=0 iph7=0 iph8=0 iph9=0 iph10=0 iph11=0 iph12=0 iph13=0 iph14=0 iph15=0
 
 * standby until 1 us, 80 cycles of wake-up, then rows 0 to 2 in signal mode from 5 us
 vpower_down_source power_down_source 0 pwl(0 {vdd} 1u {vdd} 1.0002u 0)

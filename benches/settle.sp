@@ -4,10 +4,6 @@ settle: one row reset from 0.6 V, 0.3 V and 0.1 V below the closed-loop level, d
 .param vdd=1.8 discharge=8n
 .param iph0=0 iph1=0 iph2=0 iph3=0 iph4=0 iph5=0 iph6=0 iph7=0 iph8=0 iph9=0 iph10=0 iph11=0 iph12=0 iph13=0 iph14=0 iph15=0
 .option gmin=1e-18
-* A 1e15 ohm shunt on every node stands in for the leakage that holds the
-* unselected followers and the hold node at DC. Without it the cold slow
-* operating point fails and ngspice falls back to a transient one.
-.option rshunt=1e15
 
 .include column_setup.spice
 
@@ -29,6 +25,7 @@ xdrive_rge_b rge_b_source 0 0 vdd_logic vdd_logic rge_b0 sky130_fd_sc_hd__buf_1
 xdrive_rge rge_source 0 0 vdd_logic vdd_logic rge0 sky130_fd_sc_hd__buf_1
 
 idischarge0 diode0 0 pwl(0 0 0.6u 0 0.601u {discharge} 1.6u {discharge} 1.601u 0)
+idiode_probe 0 diode0 dc 0 ac 0
 
 * rows 1 to 15 unselected, their reset gates open and stepped
 xcolumn vdd 0 vref iref power_down standby reset sample
@@ -40,20 +37,39 @@ xcolumn vdd 0 vref iref power_down standby reset sample
 
 .control
 save v(diode0) v(xcolumn.gate_bus) v(xcolumn.xarray.rg0) v(vdd)
+
+* C_sum from a 1 GHz drive at the photodiode, where the follower no longer
+* follows. The discharges below were set on a 16 fF node, so scale them
+* to reach the same depths on the drawn node.
+alter idiode_probe acmag = 1
+ac lin 1 1g 1g
+let csum = 1/(2*pi*1e9*abs(v(diode0)))
+let scale = real(csum)/16f
+alter idiode_probe acmag = 0
+let csum_ff = real(csum)*1e15
+echo "csum_ff = $&csum_ff"
+* Keep the currents as shell variables, since vectors stay behind in the
+* plot of the ac run.
+let discharge = 8n*scale
+set discharge_600 = $&discharge
+let discharge = 3.8n*scale
+set discharge_300 = $&discharge
+let discharge = 1.1n*scale
+set discharge_100 = $&discharge
+
 set point = dark
 foreach current 0 $&full_scale
   alterparam iph0 = $current
 * discharges that start the reset about 0.6 V, 0.3 V and 0.1 V low
   foreach depth 600 300 100
-    let depth = $depth
-    if depth = 600
-      alterparam discharge = 8n
+    if $depth = 600
+      alterparam discharge = $discharge_600
     end
-    if depth = 300
-      alterparam discharge = 3.8n
+    if $depth = 300
+      alterparam discharge = $discharge_300
     end
-    if depth = 100
-      alterparam discharge = 1.1n
+    if $depth = 100
+      alterparam discharge = $discharge_100
     end
     reset
     tran 2n 7u
@@ -75,7 +91,7 @@ foreach current 0 $&full_scale
     let oxide = supply - rg_lowest
     echo "start_{$point}_{$depth}_mv = $&step"
     echo "overshoot_{$point}_{$depth}_mv = $&overshoot"
-    if depth = 600
+    if $depth = 600
       echo "error_{$point}_mv = $&error"
       echo "level_{$point}_v = $&level"
       echo "gate_bus_margin_{$point}_mv = $&margin"

@@ -4,9 +4,6 @@ standby: column supply and reference current in power-down
 .param vdd=1.8
 .param iph0=0 iph1=0 iph2=0 iph3=0 iph4=0 iph5=0 iph6=0 iph7=0 iph8=0 iph9=0 iph10=0 iph11=0 iph12=0 iph13=0 iph14=0 iph15=0
 .option gmin=1e-18
-* A 1e15 ohm shunt on every node stands in for the leakage that holds the
-* floating nodes of standby at DC, so that the cold operating point converges.
-.option rshunt=1e15
 
 .include column_setup.spice
 

@@ -97,9 +97,14 @@ Cases 1 to 4 of the second reading of the plan are R10 to R13 below.
    * - R12 rows needed after extraction judged on schematics
      - gate bus extracted at 120 fF instead of 75 fF
      - high
-     - drawn cells enter through their layout key, with a kind analog
-       configuration each
-     - not covered yet. The pixel, OTA and sink are not drawn yet.
+     - the pixel, OTA and sink are drawn by one Magic script each and enter
+       the sign-off through their layout keys, without wire estimates, and
+       each has a configuration of kind analog with one row of its own
+     - every bench of the sign-off on the extracted pixel, OTA and sink,
+       and ``signoff run`` of ``urbisk_pixel``, ``urbisk_ota`` and
+       ``urbisk_sink`` for DRC, LVS and their rows. The extracted cells miss
+       the settling row at ff and the ``rg`` drift row, which the schematic
+       met.
    * - R13 no 45 degree margin for the approach
      - approach with M1 at 0.3 nA and 3 nA
      - medium
@@ -116,9 +121,12 @@ Cases 1 to 4 of the second reading of the plan are R10 to R13 below.
    * - R15 flicker and bias-line noise dominate
      - noise at tt, folding sink and bias reference
      - high
-     - not fixed yet. The bias lines carry 200 fF MIM filters, and the
-       folding and sink devices are not yet sized for flicker.
-     - noise bench device shares
+     - the bias family (reference, copies, folding sinks, column sink) at
+       W 16 um and L 4 um, which took the flicker part at tt from 12.7 e- to
+       5.8 e-. The 20 kohm and 200 fF filters on ``bias_n`` and ``bias_p``
+       sit at 37 MHz, above the loop band, see the design failures note.
+     - noise bench device shares, ``make bias-filter`` for the resistor's
+       own noise
    * - R16 column bench voided by cosimulation errors
      - column bench at tt, about 90 time-reversal errors
      - high
@@ -129,15 +137,21 @@ Cases 1 to 4 of the second reading of the plan are R10 to R13 below.
    * - R17 fixed-ratio step overstresses the oxide
      - ff, 1.9 V, 70 C, dark pixel
      - high
-     - C_s of two 0.8 fF finger capacitors against about as much on the rest
-       of ``rg``, a step of 0.88 V at tt
+     - C_s of two 1.44 um square MIM capacitors in series, about 2.4 fF
+       against about 3 fF on the rest of the drawn ``rg``, a step of 0.87 V
+       at tt
      - settle and column benches printing the lowest ``rg`` and the voltage
        across the oxide. The ff overshoot still drives it over the limit.
    * - R18 idle rows empty the filtered bias lines
      - row 0 after the idle rows
      - high
-     - not fixed yet
-     - not covered yet
+     - a ``standby`` line from the sequencer alone pulls the bias lines and
+       opens ``iref``, so the bank stays alive in idle rows and only the
+       branch currents are cut by ``power_down``
+     - sequencer timing bench (standby in both standbys and low in idle
+       rows), column bench printing each bias line's change at row 0 after
+       the idle rows and the column level at the end of reset of row 0
+       against row 15
    * - R19 full scale judged at 12 pA
      - loop, noise and settle at 12 pA while the column runs to 18 pA
      - medium

@@ -24,29 +24,130 @@ floating ``rg`` down by 0.88 V at tt (settle bench, schematic).
 Gate-bus headroom at the slow cold corner
 -----------------------------------------
 
-At ss_1v70_m20c the settle bench ends 33 mV short of the closed-loop level
-(``signoff sim`` of ``settle``, schematic). The gate bus peaks 51 mV above its
-ceiling of VDD minus 0.15 V, because the follower needs about 0.7 V of
-gate-source voltage at 1.5 uA, so the photodiode settles near 1.14 V and M1
-needs a gate near 1.6 V. The loop bench shows the same fault at full scale,
-where the loop keeps only 5.3 dB of gain. The fix is still open. Options are a lower reset
-level through a wider follower or less sink current, and output devices that
-swing closer to VDD.
+At ss_1v70_m20c the settle bench ends 32.7 mV below the closed-loop level,
+and the gate bus peaks 62 mV above its ceiling of VDD minus 0.15 V
+(``signoff sim`` of ``settle``, extracted pixel, schematic OTA). The
+follower needs about 0.7 V of gate-source voltage at 1.5 uA, so the
+photodiode settles near 1.14 V and M1 needs a gate near 1.6 V. A trace of
+that run shows the boost pair taking the gate bus to 1.61 V within 0.2 us.
+The photodiode then reaches 1.09 V, and the bus sags to 1.57 V while the
+photodiode creeps to 1.11 V over the last 1.5 us, because the 1 to 5 top
+mirror leaves saturation there and sources almost nothing. The loop bench
+shows the same fault at full scale, where the loop keeps 5.6 dB of gain.
+
+Each attempt below was a ``signoff sim`` of the settle and noise benches at
+the three corners on a copy of the design with the schematic pixel.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Settling error at ss
+     - What else it moved
+   * - follower M2 widened from 2 um to 3 um
+     - 19.1 mV
+     - reset noise at tt 13.6 e-
+   * - M2 at 4 um, and at 6 um
+     - 13.0 mV, and 6.3 mV
+     - C_sum grows from 16.5 fF to 26 fF at 6 um, reset noise at tt 14.7 e-
+       and 16.7 e-, settling error at ff 24 mV and 44 mV
+   * - M1 at W 0.84 um, and at W 1 um with L 0.35 um
+     - 31.1 mV, and 36.8 mV
+     - reset noise at tt 13.8 e-
+   * - the pmos cascode of the OTA output shorted
+     - 30.6 mV
+     - none, so the top mirror sets the ceiling and not the cascode
+
+The design keeps M2 at 2 um. Closing this row needs a lower reset level
+without more capacitance on the photodiode, such as a follower of lower
+threshold, or an OTA output that sources its current up to the rail. Both
+are changes of the plan and are left open.
+
 
 Overshoot at the fast hot corner
 --------------------------------
 
-At ff_1v90_70c the photodiode overshoots its level by 32 mV from 0.6 V and
-0.3 V below, and by 7 mV from 0.1 V below (settle bench, schematic). The loop
-pulls the overshoot back through C_f by taking ``rg`` down to 0.25 V, so the
-0.9 V step then leaves ``rg`` at -0.65 V and 2.58 V across the oxide of M1
-and M4, against about 1.95 V. The boost pair keeps sourcing current too close
-to the reference at this corner. The fix is still open.
+At ff_1v90_70c the photodiode overshoots its level by 28.9 mV from 0.6 V and
+0.3 V below and by 12.3 mV from 0.1 V below (``signoff sim`` of ``settle``,
+extracted pixel). The loop pulls the overshoot back through C_f by taking
+``rg`` down to 0.31 V, so the step then leaves ``rg`` at -0.42 V and 2.34 V
+across the oxide of M1 and M4, against 1.95 V. The boost pair keeps sourcing
+current too close to the reference at this corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt (``signoff sim`` on a copy, schematic pixel)
+     - Overshoot at ff
+     - Settling error at ff
+     - Oxide at ff
+   * - gate-bus MIM from 2 um to 3 um square (kept)
+     - 24.6 mV
+     - 1.6 mV
+     - 2.53 V
+   * - gate-bus MIM of 4 um square
+     - 26.2 mV
+     - 2.4 mV
+     - 2.55 V
+   * - 6 um square with twice the tail current
+     - 61 mV
+     - 39.5 mV
+     - 2.73 V
+
+The overshoot hardly moves with the gate-bus load, so the approach rate is
+not what sets it. The open fix is a boost pair that lets go earlier at the
+fast corner.
+
 
 Reset noise above its limit
 ---------------------------
 
-The noise bench gives 23.4 e- at tt. About 143 uV of the 250 uV comes from below 100 kHz, where the flicker noise of the OTA input pair and folding sinks dominates. The fix is still open, with longer input and sink devices as the first step.
+The first column gave 16.7 e- at tt, 20.9 e- at ss and 20.6 e- at ff, with
+the flicker noise of the OTA folding sink and of the bias reference in front.
+The bias family (the reference diode, the bank's copies, the folding sinks
+and the column sink) was then sized for flicker, W 16 um and L 4 um for each
+unit in place of 4 um and 1 um, which took the flicker part at tt from
+12.7 e- to 5.8 e-. The reference diode moved into the sink, beside the units
+that copy it. The noise bench now gives 12.5 e- at tt, 20.6 e- at ss and
+15.7 e- at ff with the drawn pixel, whose wiring adds 1.7 fF to the
+photodiode node (``signoff sim`` of ``noise``). At ss the headroom fault
+above leaves M1 unsuppressed at full scale. The largest shares at tt and full
+scale are the OTA folding sink on the output side (33 %), the follower (9 %)
+and the sink's reference diode (9 %).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt (``signoff sim`` on a copy, schematic pixel)
+     - tt
+     - ss
+     - ff
+   * - bias family at W 16 um, L 4 um (kept)
+     - 12.0 e-
+     - 19.3 e-
+     - 15.5 e-
+   * - and the gate-bus MIM at 3 um square (kept)
+     - 11.8 e-
+     - 19.3 e-
+     - 15.0 e-
+   * - gate-bus MIM at 6 um square, twice the tail current, M2 at 6 um
+     - 15.0 e-
+     - 12.7 e-
+     - 16.8 e-
+   * - M1 at W 0.84 um
+     - 13.8 e-
+     - 18.7 e-
+     - 17.1 e-
+   * - output folding sink narrowed to 12 um
+     - 13.2 e-
+     -
+     - 15.3 e-
+
+Narrowing the output folding sink moves the OTA's balance and the reset
+level up by 45 mV, so it costs more in headroom than it gains. The white part
+that remains is set by the OTA's excess noise over its input pair, which the
+folded branch with its 1 to 5 mirror makes large.
+
 
 Cosimulation errors in the column bench
 ---------------------------------------
@@ -91,12 +192,31 @@ Nonlinear transfer at the slow cold corner
 ------------------------------------------
 
 At ss_1v70_m20c the column bench reads 16 levels in order, but the worst
-level lies 5.9 mV from the straight line (sign-off run of ``.ci/run``,
-schematic). The brightest level takes the column line down to 63 mV, where
-the column sink is in triode, so the bright levels are compressed. The full
-scale of 18 pA gives a span of 380 mV, more than the 300 mV that the swing
-row needs. The fix is still open, either a lower full scale with a column
-floor near 0.12 V or a sink that works lower.
+level lies 7.3 mV from the straight line (``signoff sim`` of ``column``,
+schematic). The first reading put this on the column sink, which is in
+triode at the brightest level. Lowering the full scale showed otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt (``signoff sim`` of ``column`` on a copy)
+     - Linearity at ss
+     - Swing at tt
+   * - full scale of 16 pA
+     - 6.3 mV
+     - 339 mV
+   * - full scale of 15 pA
+     - 6.0 mV
+     - 318 mV
+   * - bias family at W 16 um, L 4 um, full scale 18 pA
+     - 7.3 mV
+     - 379 mV
+
+Bright pixels reset 16 mV below dark ones at ss (noise bench levels of
+1.140 V and 1.125 V), because the loop runs out of gate bus there. So the
+nonlinearity follows the headroom fault above, and the full scale stays at
+18 pA.
+
 
 Reset-level spread above its limit
 ----------------------------------
@@ -107,3 +227,21 @@ settle bench at tt ends 1.8 mV below the closed-loop level, so the reset is
 not complete at its end and each pixel's remainder depends on its own M1
 threshold. This cause is a reading of the two runs and has not been separated
 by a run of its own. The fix is still open.
+
+Bias-line filters outside the loop band
+---------------------------------------
+
+The plan filters the bias lines with kit resistors and capacitors against
+the flicker noise of the bias bank. Each of ``bias_n`` and ``bias_p`` now
+passes a 20 kohm ``res_high_po_0p35`` into a 10 um square MIM, a pole near
+37 MHz. The resistor makes noise as it should. ``make bias-filter``
+(schematic, tt) gives 108 uV rms from the resistor of the 133 uV on the
+filtered line up to 100 MHz. A pole inside the loop band, near 300 kHz,
+would take about 2.6 Mohm on the same capacitor, and that resistor's own
+noise would then lie on the folding sink's gate across the band. So the
+filters only keep switching edges off the lines, and the flicker of the bias
+family is handled by device area.
+
+The bank now stays alive in idle rows so that its lines keep their level,
+and it draws 1.5 uA besides the 0.5 uA reference, against 1.0 uA in the
+plan's power budget. Column power stays at 11.2 uW at tt.

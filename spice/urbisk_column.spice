@@ -40,39 +40,6 @@ xrge_delay13 rge13 vss vss vdd vdd rge_delayed13 sky130_fd_sc_hd__dlygate4sd1_1
 xrge_delay14 rge14 vss vss vdd vdd rge_delayed14 sky130_fd_sc_hd__dlygate4sd1_1
 xrge_delay15 rge15 vss vss vdd vdd rge_delayed15 sky130_fd_sc_hd__dlygate4sd1_1
 
-* 1.5 fF of column line and of gate bus for each 10 um pixel pitch
-ccolumn0 column vss 1.5f
-ccolumn1 column vss 1.5f
-ccolumn2 column vss 1.5f
-ccolumn3 column vss 1.5f
-ccolumn4 column vss 1.5f
-ccolumn5 column vss 1.5f
-ccolumn6 column vss 1.5f
-ccolumn7 column vss 1.5f
-ccolumn8 column vss 1.5f
-ccolumn9 column vss 1.5f
-ccolumn10 column vss 1.5f
-ccolumn11 column vss 1.5f
-ccolumn12 column vss 1.5f
-ccolumn13 column vss 1.5f
-ccolumn14 column vss 1.5f
-ccolumn15 column vss 1.5f
-cgate_bus0 gate_bus vss 1.5f
-cgate_bus1 gate_bus vss 1.5f
-cgate_bus2 gate_bus vss 1.5f
-cgate_bus3 gate_bus vss 1.5f
-cgate_bus4 gate_bus vss 1.5f
-cgate_bus5 gate_bus vss 1.5f
-cgate_bus6 gate_bus vss 1.5f
-cgate_bus7 gate_bus vss 1.5f
-cgate_bus8 gate_bus vss 1.5f
-cgate_bus9 gate_bus vss 1.5f
-cgate_bus10 gate_bus vss 1.5f
-cgate_bus11 gate_bus vss 1.5f
-cgate_bus12 gate_bus vss 1.5f
-cgate_bus13 gate_bus vss 1.5f
-cgate_bus14 gate_bus vss 1.5f
-cgate_bus15 gate_bus vss 1.5f
 .ends
 
 * column-level blocks, 40 um from the array

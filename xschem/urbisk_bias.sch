@@ -4,30 +4,59 @@ K {}
 V {}
 S {}
 E {}
-T {standby inverter, minimum logic} -20 -140 0 0 0.25 0.25 {}
-T {enable switch, passes iref into the sink reference diode outside standby} 380 -140 0 0 0.25 0.25 {}
-T {pulls bias_n to vss in standby only} 780 -100 0 0 0.25 0.25 {}
-T {unit copy of iref into the pmos diode} -20 260 0 0 0.25 0.25 {}
-T {pmos diode, w=2 l=2 matches the tail units of the ota} 380 260 0 0 0.25 0.25 {}
-T {pulls bias_p to vdd in standby only} 580 280 0 0 0.25 0.25 {}
-T {unit copy of iref into the pmos cascode diode} -20 660 0 0 0.25 0.25 {}
-T {long diode, w=0.42 l=4 puts bias_cp near 0.53 v} 380 660 0 0 0.25 0.25 {}
-T {pulls bias_cp to vdd in standby only} 580 680 0 0 0.25 0.25 {}
-T {pmos copy of bias_p into the nmos cascode diode} -20 1060 0 0 0.25 0.25 {}
-T {long diode, w=0.42 l=10 lifts bias_cn near 0.88 v} 380 1060 0 0 0.25 0.25 {}
-T {pulls bias_cn to vss in standby only} 580 1080 0 0 0.25 0.25 {}
-T {bias line filters, 20 kohm and 200 ff, a 40 mhz pole that keeps the resistor noise small} -20 1460 0 0 0.25 0.25 {}
-T {top plate on the bias line, bottom plate on its own rail} -20 1480 0 0 0.25 0.25 {}
-C {devices/iopin.sym} -400 -600 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} -400 -560 0 0 {name=p2 lab=vss}
-C {devices/ipin.sym} -400 -520 0 0 {name=p3 lab=iref}
-C {devices/ipin.sym} -400 -480 0 0 {name=p4 lab=standby}
-C {devices/opin.sym} -400 -440 0 0 {name=p5 lab=bias_n}
-C {devices/opin.sym} -400 -420 0 0 {name=p9 lab=bias_n_filtered}
-C {devices/opin.sym} -400 -400 0 0 {name=p6 lab=bias_p}
-C {devices/opin.sym} -400 -360 0 0 {name=p7 lab=bias_cn}
-C {devices/opin.sym} -400 -320 0 0 {name=p8 lab=bias_cp}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mpower_inv_n
+C {devices/iopin.sym} -700 -240 0 1 {name=p1 lab=vdd}
+C {devices/iopin.sym} -700 240 0 1 {name=p2 lab=vss}
+C {devices/ipin.sym} 200 -170 0 0 {name=p3 lab=iref}
+C {devices/ipin.sym} -460 0 0 0 {name=p4 lab=standby}
+C {devices/opin.sym} 220 0 0 1 {name=p5 lab=bias_n}
+C {devices/opin.sym} 1240 0 0 0 {name=p9 lab=bias_n_filtered}
+C {devices/opin.sym} 1960 0 0 0 {name=p6 lab=bias_p}
+C {devices/opin.sym} 2320 850 0 0 {name=p7 lab=bias_cn}
+C {devices/opin.sym} 1320 700 0 0 {name=p8 lab=bias_cp}
+N -700 -240 -280 -240 {lab=vdd}
+N -280 -240 1840 -240 {lab=vdd}
+N 1840 -240 2100 -240 {lab=vdd}
+N -700 240 -280 240 {lab=vss}
+N -280 240 320 240 {lab=vss}
+N 320 240 1000 240 {lab=vss}
+N 1000 240 1100 240 {lab=vss}
+N 1100 240 1500 240 {lab=vss}
+N 1500 240 2100 240 {lab=vss}
+N -700 520 -280 520 {lab=vdd}
+N -280 520 200 520 {lab=vdd}
+N 200 520 720 520 {lab=vdd}
+N 720 520 1200 520 {lab=vdd}
+N 1200 520 1720 520 {lab=vdd}
+N 1720 520 2400 520 {lab=vdd}
+N -700 1040 -280 1040 {lab=vss}
+N -280 1040 720 1040 {lab=vss}
+N 720 1040 1720 1040 {lab=vss}
+N 1720 1040 2200 1040 {lab=vss}
+N 2200 1040 2400 1040 {lab=vss}
+C {devices/lab_pin.sym} -700 520 0 0 {name=l1 lab=vdd}
+C {devices/lab_pin.sym} -700 1040 0 0 {name=l2 lab=vss}
+
+T {standby inverter} -440 -340 0 0 0.3 0.3 {}
+T {minimum logic,
+pmos twice the nmos width} -170 -102 0 0 0.2 0.2 {}
+T {minimum logic} -170 68 0 0 0.2 0.2 {}
+N -460 0 -340 0 {lab=standby}
+N -340 -80 -340 0 {lab=standby}
+N -340 0 -340 80 {lab=standby}
+N -340 -80 -320 -80 {lab=standby}
+N -340 80 -320 80 {lab=standby}
+N -280 -240 -280 -110 {lab=vdd}
+N -280 -80 -260 -80 {lab=vdd}
+N -260 -80 -260 -110 {lab=vdd}
+N -260 -110 -280 -110 {lab=vdd}
+N -280 -50 -280 0 {lab=standby_b}
+N -280 0 -280 50 {lab=standby_b}
+N -280 0 -160 0 {lab=standby_b}
+N -280 110 -280 240 {lab=vss}
+N -280 80 -260 80 {lab=vss}
+N -260 80 -260 110 {lab=vss}
+N -260 110 -280 110 {lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -300 80 0 0 {name=Mpower_inv_n
 L=0.15
 W=0.42
 nf=1
@@ -41,11 +70,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=standby_b}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=standby}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=Mpower_inv_p
+C {sky130_fd_pr/pfet_01v8.sym} -300 -80 0 0 {name=Mpower_inv_p
 L=0.15
 W=0.84
 nf=1
@@ -59,11 +84,25 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 -30 0 1 {name=l5 lab=vdd}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l6 lab=standby}
-C {devices/lab_pin.sym} 220 30 0 1 {name=l7 lab=standby_b}
-C {devices/lab_pin.sym} 220 0 0 1 {name=l8 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=Menable
+C {devices/lab_pin.sym} -160 0 0 1 {name=l3 lab=standby_b}
+
+T {enable switch and bias_n pull} 180 -340 0 0 0.3 0.3 {}
+T {passes iref to the sink reference diode
+outside standby, w=1 for a drop under 1 mv} 430 -102 0 0 0.2 0.2 {}
+T {pulls bias_n to vss in standby only,
+minimum size} 430 58 0 0 0.2 0.2 {}
+N 200 -170 320 -170 {lab=iref}
+N 320 -170 320 -110 {lab=iref}
+N 320 -50 320 0 {lab=bias_n}
+N 320 0 320 50 {lab=bias_n}
+N 220 0 320 0 {lab=bias_n}
+N 320 -80 340 -80 {lab=vss}
+N 340 -80 340 80 {lab=vss}
+N 320 80 340 80 {lab=vss}
+N 340 80 340 110 {lab=vss}
+N 340 110 320 110 {lab=vss}
+N 320 110 320 240 {lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -80 0 0 {name=Menable
 L=0.15
 W=1
 nf=1
@@ -77,11 +116,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 -30 0 1 {name=l9 lab=iref}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l10 lab=standby_b}
-C {devices/lab_pin.sym} 420 30 0 1 {name=l11 lab=bias_n}
-C {devices/lab_pin.sym} 420 0 0 1 {name=l12 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=Mpull_n
+C {devices/lab_pin.sym} 280 -80 0 0 {name=l4 lab=standby_b}
+C {sky130_fd_pr/nfet_01v8.sym} 300 80 0 0 {name=Mpull_n
 L=0.15
 W=0.42
 nf=1
@@ -95,11 +131,40 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 -30 0 1 {name=l17 lab=bias_n}
-C {devices/lab_pin.sym} 780 0 0 0 {name=l18 lab=standby}
-C {devices/lab_pin.sym} 820 30 0 1 {name=l19 lab=vss}
-C {devices/lab_pin.sym} 820 0 0 1 {name=l20 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=Mcopy_p
+C {devices/lab_pin.sym} 280 80 0 0 {name=l5 lab=standby}
+
+T {bias_p branch} -440 440 0 0 0.3 0.3 {}
+T {unit copy of the sink reference,
+w=16 l=4 as its diode} -170 758 0 0 0.2 0.2 {}
+T {opens the copy in standby,
+w=1 for a drop under 1 mv} -170 898 0 0 0.2 0.2 {}
+T {pmos diode, w=2 l=2
+matches the tail units of the ota} -170 618 0 0 0.2 0.2 {}
+T {pulls bias_p to vdd in standby only,
+minimum size} 310 618 0 0 0.2 0.2 {}
+N -280 520 -280 610 {lab=vdd}
+N -280 640 -260 640 {lab=vdd}
+N -260 640 -260 610 {lab=vdd}
+N -260 610 -280 610 {lab=vdd}
+N -320 640 -340 640 {lab=bias_p_diode}
+N -340 640 -340 700 {lab=bias_p_diode}
+N -340 700 -280 700 {lab=bias_p_diode}
+N -280 670 -280 700 {lab=bias_p_diode}
+N -280 700 -280 750 {lab=bias_p_diode}
+N -280 700 -160 700 {lab=bias_p_diode}
+N -280 810 -280 890 {lab=s1}
+N -280 780 -260 780 {lab=vss}
+N -260 780 -260 920 {lab=vss}
+N -280 920 -260 920 {lab=vss}
+N -260 920 -260 950 {lab=vss}
+N -260 950 -280 950 {lab=vss}
+N -280 950 -280 1040 {lab=vss}
+N 200 520 200 610 {lab=vdd}
+N 200 640 220 640 {lab=vdd}
+N 220 640 220 610 {lab=vdd}
+N 220 610 200 610 {lab=vdd}
+N 200 670 200 700 {lab=bias_p}
+C {sky130_fd_pr/nfet_01v8.sym} -300 780 0 0 {name=Mcopy_p
 L=4
 W=16
 nf=1
@@ -113,11 +178,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 370 0 1 {name=l21 lab=bias_p_diode}
-C {devices/lab_pin.sym} -20 400 0 0 {name=l22 lab=bias_n}
-C {devices/lab_pin.sym} 20 430 0 1 {name=l23 lab=s1}
-C {devices/lab_pin.sym} 20 400 0 1 {name=l24 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=Mswitch_p
+C {devices/lab_pin.sym} -320 780 0 0 {name=l6 lab=bias_n}
+C {sky130_fd_pr/nfet_01v8.sym} -300 920 0 0 {name=Mswitch_p
 L=0.15
 W=1
 nf=1
@@ -131,11 +193,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 370 0 1 {name=l25 lab=s1}
-C {devices/lab_pin.sym} 180 400 0 0 {name=l26 lab=standby_b}
-C {devices/lab_pin.sym} 220 430 0 1 {name=l27 lab=vss}
-C {devices/lab_pin.sym} 220 400 0 1 {name=l28 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=Mdiode_p
+C {devices/lab_pin.sym} -320 920 0 0 {name=l7 lab=standby_b}
+C {devices/lab_wire.sym} -280 850 0 0 {name=l8 lab=s1}
+C {sky130_fd_pr/pfet_01v8.sym} -300 640 0 0 {name=Mdiode_p
 L=2
 W=2
 nf=1
@@ -149,11 +209,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 370 0 1 {name=l29 lab=vdd}
-C {devices/lab_pin.sym} 380 400 0 0 {name=l30 lab=bias_p_diode}
-C {devices/lab_pin.sym} 420 430 0 1 {name=l31 lab=bias_p_diode}
-C {devices/lab_pin.sym} 420 400 0 1 {name=l32 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 600 400 0 0 {name=Mpull_p
+C {devices/lab_pin.sym} -160 700 0 1 {name=l9 lab=bias_p_diode}
+C {sky130_fd_pr/pfet_01v8.sym} 180 640 0 0 {name=Mpull_p
 L=0.15
 W=0.42
 nf=1
@@ -167,11 +224,42 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 370 0 1 {name=l33 lab=vdd}
-C {devices/lab_pin.sym} 580 400 0 0 {name=l34 lab=standby_b}
-C {devices/lab_pin.sym} 620 430 0 1 {name=l35 lab=bias_p}
-C {devices/lab_pin.sym} 620 400 0 1 {name=l36 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=Mcopy_cp
+C {devices/lab_pin.sym} 160 640 0 0 {name=l10 lab=standby_b}
+C {devices/lab_pin.sym} 200 700 0 1 {name=l11 lab=bias_p}
+
+T {bias_cp branch} 560 440 0 0 0.3 0.3 {}
+T {unit copy of the sink reference,
+w=16 l=4 as its diode} 830 758 0 0 0.2 0.2 {}
+T {opens the copy in standby,
+w=1 for a drop under 1 mv} 830 898 0 0 0.2 0.2 {}
+T {long diode, w=0.42 l=4
+puts bias_cp near 0.53 v} 830 618 0 0 0.2 0.2 {}
+T {pulls bias_cp to vdd in standby only,
+minimum size} 1310 618 0 0 0.2 0.2 {}
+N 720 520 720 610 {lab=vdd}
+N 720 640 740 640 {lab=vdd}
+N 740 640 740 610 {lab=vdd}
+N 740 610 720 610 {lab=vdd}
+N 680 640 660 640 {lab=bias_cp}
+N 660 640 660 700 {lab=bias_cp}
+N 660 700 720 700 {lab=bias_cp}
+N 720 670 720 700 {lab=bias_cp}
+N 720 700 720 750 {lab=bias_cp}
+N 720 700 1200 700 {lab=bias_cp}
+N 1200 670 1200 700 {lab=bias_cp}
+N 1200 700 1320 700 {lab=bias_cp}
+N 720 810 720 890 {lab=s2}
+N 720 780 740 780 {lab=vss}
+N 740 780 740 920 {lab=vss}
+N 720 920 740 920 {lab=vss}
+N 740 920 740 950 {lab=vss}
+N 740 950 720 950 {lab=vss}
+N 720 950 720 1040 {lab=vss}
+N 1200 520 1200 610 {lab=vdd}
+N 1200 640 1220 640 {lab=vdd}
+N 1220 640 1220 610 {lab=vdd}
+N 1220 610 1200 610 {lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 700 780 0 0 {name=Mcopy_cp
 L=4
 W=16
 nf=1
@@ -185,11 +273,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 770 0 1 {name=l37 lab=bias_cp}
-C {devices/lab_pin.sym} -20 800 0 0 {name=l38 lab=bias_n}
-C {devices/lab_pin.sym} 20 830 0 1 {name=l39 lab=s2}
-C {devices/lab_pin.sym} 20 800 0 1 {name=l40 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 800 0 0 {name=Mswitch_cp
+C {devices/lab_pin.sym} 680 780 0 0 {name=l12 lab=bias_n}
+C {sky130_fd_pr/nfet_01v8.sym} 700 920 0 0 {name=Mswitch_cp
 L=0.15
 W=1
 nf=1
@@ -203,11 +288,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 770 0 1 {name=l41 lab=s2}
-C {devices/lab_pin.sym} 180 800 0 0 {name=l42 lab=standby_b}
-C {devices/lab_pin.sym} 220 830 0 1 {name=l43 lab=vss}
-C {devices/lab_pin.sym} 220 800 0 1 {name=l44 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 800 0 0 {name=Mdiode_cp
+C {devices/lab_pin.sym} 680 920 0 0 {name=l13 lab=standby_b}
+C {devices/lab_wire.sym} 720 850 0 0 {name=l14 lab=s2}
+C {sky130_fd_pr/pfet_01v8.sym} 700 640 0 0 {name=Mdiode_cp
 L=4
 W=0.42
 nf=1
@@ -221,11 +304,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 770 0 1 {name=l45 lab=vdd}
-C {devices/lab_pin.sym} 380 800 0 0 {name=l46 lab=bias_cp}
-C {devices/lab_pin.sym} 420 830 0 1 {name=l47 lab=bias_cp}
-C {devices/lab_pin.sym} 420 800 0 1 {name=l48 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 600 800 0 0 {name=Mpull_cp
+C {sky130_fd_pr/pfet_01v8.sym} 1180 640 0 0 {name=Mpull_cp
 L=0.15
 W=0.42
 nf=1
@@ -239,11 +318,41 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 770 0 1 {name=l49 lab=vdd}
-C {devices/lab_pin.sym} 580 800 0 0 {name=l50 lab=standby_b}
-C {devices/lab_pin.sym} 620 830 0 1 {name=l51 lab=bias_cp}
-C {devices/lab_pin.sym} 620 800 0 1 {name=l52 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=Mcopy_cn
+C {devices/lab_pin.sym} 1160 640 0 0 {name=l15 lab=standby_b}
+
+T {bias_cn branch} 1560 440 0 0 0.3 0.3 {}
+T {unit copy of the unfiltered bias_p diode,
+w=2 l=2 as the diode} 1830 758 0 0 0.2 0.2 {}
+T {opens the copy in standby,
+w=1 for a drop of about 2 mv} 1830 618 0 0 0.2 0.2 {}
+T {long diode, w=0.42 l=10
+lifts bias_cn near 0.88 v} 1830 898 0 0 0.2 0.2 {}
+T {pulls bias_cn to vss in standby only,
+minimum size} 2310 898 0 0 0.2 0.2 {}
+N 1720 520 1720 610 {lab=vdd}
+N 1720 640 1740 640 {lab=vdd}
+N 1740 640 1740 610 {lab=vdd}
+N 1740 610 1720 610 {lab=vdd}
+N 1720 780 1740 780 {lab=vdd}
+N 1740 780 1740 640 {lab=vdd}
+N 1720 670 1720 750 {lab=s3}
+N 1680 920 1660 920 {lab=bias_cn}
+N 1660 920 1660 850 {lab=bias_cn}
+N 1660 850 1720 850 {lab=bias_cn}
+N 1720 890 1720 850 {lab=bias_cn}
+N 1720 850 1720 810 {lab=bias_cn}
+N 1720 850 2200 850 {lab=bias_cn}
+N 2200 890 2200 850 {lab=bias_cn}
+N 2200 850 2320 850 {lab=bias_cn}
+N 1720 920 1740 920 {lab=vss}
+N 1740 920 1740 950 {lab=vss}
+N 1740 950 1720 950 {lab=vss}
+N 1720 950 1720 1040 {lab=vss}
+N 2200 920 2220 920 {lab=vss}
+N 2220 920 2220 950 {lab=vss}
+N 2220 950 2200 950 {lab=vss}
+N 2200 950 2200 1040 {lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 780 0 0 {name=Mcopy_cn
 L=2
 W=2
 nf=1
@@ -257,11 +366,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 1170 0 1 {name=l53 lab=s3}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=l54 lab=bias_p_diode}
-C {devices/lab_pin.sym} 20 1230 0 1 {name=l55 lab=bias_cn}
-C {devices/lab_pin.sym} 20 1200 0 1 {name=l56 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1200 0 0 {name=Mswitch_cn
+C {devices/lab_pin.sym} 1680 780 0 0 {name=l16 lab=bias_p_diode}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 640 0 0 {name=Mswitch_cn
 L=0.15
 W=1
 nf=1
@@ -275,11 +381,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 1170 0 1 {name=l57 lab=vdd}
-C {devices/lab_pin.sym} 180 1200 0 0 {name=l58 lab=standby}
-C {devices/lab_pin.sym} 220 1230 0 1 {name=l59 lab=s3}
-C {devices/lab_pin.sym} 220 1200 0 1 {name=l60 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=Mdiode_cn
+C {devices/lab_pin.sym} 1680 640 0 0 {name=l17 lab=standby}
+C {devices/lab_wire.sym} 1720 710 0 0 {name=l18 lab=s3}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 920 0 0 {name=Mdiode_cn
 L=10
 W=0.42
 nf=1
@@ -293,11 +397,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 1170 0 1 {name=l61 lab=bias_cn}
-C {devices/lab_pin.sym} 380 1200 0 0 {name=l62 lab=bias_cn}
-C {devices/lab_pin.sym} 420 1230 0 1 {name=l63 lab=vss}
-C {devices/lab_pin.sym} 420 1200 0 1 {name=l64 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1200 0 0 {name=Mpull_cn
+C {sky130_fd_pr/nfet_01v8.sym} 2180 920 0 0 {name=Mpull_cn
 L=0.15
 W=0.42
 nf=1
@@ -311,29 +411,43 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 1170 0 1 {name=l65 lab=bias_cn}
-C {devices/lab_pin.sym} 580 1200 0 0 {name=l66 lab=standby}
-C {devices/lab_pin.sym} 620 1230 0 1 {name=l67 lab=vss}
-C {devices/lab_pin.sym} 620 1200 0 1 {name=l68 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1600 0 0 {name=Cfilter_n model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 1570 0 1 {name=l69 lab=bias_n_filtered}
-C {devices/lab_pin.sym} 0 1630 0 1 {name=l70 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1600 0 0 {name=Cfilter_p model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 200 1570 0 1 {name=l71 lab=bias_p}
-C {devices/lab_pin.sym} 200 1630 0 1 {name=l72 lab=vdd}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 1600 0 0 {name=Rfilter_n
+C {devices/lab_pin.sym} 2160 920 0 0 {name=l19 lab=standby}
+
+T {bias line filters} 980 -340 0 0 0.3 0.3 {}
+T {20 kohm and 200 ff, a pole near 37 mhz without the ota load
+top plate on the bias line, bottom plate on its own rail} 980 -305 0 0 0.2 0.2 {}
+T {20 kohm, l=20 at w=0.35} 1120 -185 0 0 0.2 0.2 {}
+T {10 um square, 200 ff} 1230 38 0 0 0.2 0.2 {}
+T {20 kohm, l=20 at w=0.35} 1620 -185 0 0 0.2 0.2 {}
+T {10 um square, 200 ff} 1960 -82 0 0 0.2 0.2 {}
+N 1020 -140 1100 -140 {lab=bias_n}
+N 1100 -140 1100 -90 {lab=bias_n}
+N 1100 -30 1100 0 {lab=bias_n_filtered}
+N 1100 0 1100 30 {lab=bias_n_filtered}
+N 1100 0 1240 0 {lab=bias_n_filtered}
+N 1100 90 1100 240 {lab=vss}
+N 1080 -60 1000 -60 {lab=vss}
+N 1000 -60 1000 240 {lab=vss}
+N 1520 -140 1600 -140 {lab=bias_p_diode}
+N 1600 -140 1600 -90 {lab=bias_p_diode}
+N 1600 -30 1600 0 {lab=bias_p}
+N 1600 0 1840 0 {lab=bias_p}
+N 1840 0 1960 0 {lab=bias_p}
+N 1840 -30 1840 0 {lab=bias_p}
+N 1840 -240 1840 -90 {lab=vdd}
+N 1580 -60 1500 -60 {lab=vss}
+N 1500 -60 1500 240 {lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 60 0 0 {name=Cfilter_n model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 -60 2 1 {name=Cfilter_p model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1100 -60 0 0 {name=Rfilter_n
 L=20
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 400 1570 0 1 {name=l73 lab=bias_n}
-C {devices/lab_pin.sym} 400 1630 0 1 {name=l74 lab=bias_n_filtered}
-C {devices/lab_pin.sym} 380 1600 0 0 {name=l75 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 600 1600 0 0 {name=Rfilter_p
+C {devices/lab_pin.sym} 1020 -140 0 0 {name=l20 lab=bias_n}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1600 -60 0 0 {name=Rfilter_p
 L=20
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 600 1570 0 1 {name=l76 lab=bias_p_diode}
-C {devices/lab_pin.sym} 600 1630 0 1 {name=l77 lab=bias_p}
-C {devices/lab_pin.sym} 580 1600 0 0 {name=l78 lab=vss}
+C {devices/lab_pin.sym} 1520 -140 0 0 {name=l21 lab=bias_p_diode}

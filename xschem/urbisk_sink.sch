@@ -4,17 +4,55 @@ K {}
 V {}
 S {}
 E {}
-T {power-down inverter, minimum logic} -20 -140 0 0 0.25 0.25 {}
-T {reference diode and three units, w=16 l=4, 0.5 ua each for 1.5 ua of column current} 380 -140 0 0 0.25 0.25 {}
-T {separate instances so that each unit draws its own mismatch, l=4 for flicker} 380 -120 0 0 0.25 0.25 {}
-T {power-down switch, w=4 keeps its drop small}
-T {the diode stays on in idle rows, since it holds bias_n for the ota and the bias bank} 380 -420 0 0 0.25 0.25 {} 980 -100 0 0 0.25 0.25 {}
-C {devices/iopin.sym} -400 -600 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} -400 -560 0 0 {name=p2 lab=vss}
-C {devices/iopin.sym} -400 -520 0 0 {name=p3 lab=column}
-C {devices/iopin.sym} -400 -480 0 0 {name=p4 lab=bias_n}
-C {devices/ipin.sym} -400 -440 0 0 {name=p5 lab=power_down}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mpower_inv_n
+T {power-down inverter, minimum logic} 700 -20 0 0 0.25 0.25 {}
+T {reference diode, w=16 l=4 like each unit} -60 -160 0 0 0.25 0.25 {}
+T {stays on in idle rows, since it holds bias_n for the ota and the bias bank} -60 -140 0 0 0.25 0.25 {}
+T {three units of 0.5 ua, 1.5 ua of column current} 260 -220 0 0 0.25 0.25 {}
+T {separate instances so that each unit draws its own mismatch, l=4 for flicker} 260 -200 0 0 0.25 0.25 {}
+T {power-down switch, w=4 keeps its drop small} 440 260 0 0 0.25 0.25 {}
+N 0 -60 80 -60 {lab=bias_n}
+N 80 -60 120 -60 {lab=bias_n}
+N 80 -60 80 -30 {lab=bias_n}
+N 120 -60 120 0 {lab=bias_n}
+N 120 -60 280 -60 {lab=bias_n}
+N 280 -60 430 -60 {lab=bias_n}
+N 430 -60 580 -60 {lab=bias_n}
+N 280 -60 280 0 {lab=bias_n}
+N 430 -60 430 0 {lab=bias_n}
+N 580 -60 580 0 {lab=bias_n}
+N 320 -120 320 -30 {lab=column}
+N 470 -120 470 -30 {lab=column}
+N 620 -120 620 -30 {lab=column}
+N 320 -120 470 -120 {lab=column}
+N 470 -120 620 -120 {lab=column}
+N 620 -120 700 -120 {lab=column}
+N 320 30 320 80 {lab=ns}
+N 470 30 470 80 {lab=ns}
+N 620 30 620 80 {lab=ns}
+N 320 80 470 80 {lab=ns}
+N 470 80 620 80 {lab=ns}
+N 620 80 620 130 {lab=ns}
+N 660 160 780 160 {lab=pdb}
+N 780 140 780 160 {lab=pdb}
+N 780 160 780 180 {lab=pdb}
+N 820 110 840 110 {lab=power_down}
+N 840 110 840 160 {lab=power_down}
+N 840 160 840 210 {lab=power_down}
+N 820 210 840 210 {lab=power_down}
+N 840 160 900 160 {lab=power_down}
+N 700 40 780 40 {lab=vdd}
+N 780 40 780 80 {lab=vdd}
+N 80 30 80 240 {lab=vss}
+N 620 190 620 240 {lab=vss}
+N 0 240 80 240 {lab=vss}
+N 80 240 620 240 {lab=vss}
+N 620 240 780 240 {lab=vss}
+C {devices/iopin.sym} 700 40 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} 0 240 0 1 {name=p2 lab=vss}
+C {devices/iopin.sym} 700 -120 0 0 {name=p3 lab=column}
+C {devices/iopin.sym} 0 -60 0 1 {name=p4 lab=bias_n}
+C {devices/ipin.sym} 900 160 0 1 {name=p5 lab=power_down}
+C {sky130_fd_pr/nfet_01v8.sym} 800 210 0 1 {name=Mpower_inv_n
 L=0.15
 W=0.42
 nf=1
@@ -28,11 +66,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=pdb}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=power_down}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=Mpower_inv_p
+C {devices/lab_pin.sym} 780 210 0 0 {name=l1 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 800 110 0 1 {name=Mpower_inv_p
 L=0.15
 W=0.84
 nf=1
@@ -46,11 +81,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 -30 0 1 {name=l5 lab=vdd}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l6 lab=power_down}
-C {devices/lab_pin.sym} 220 30 0 1 {name=l7 lab=pdb}
-C {devices/lab_pin.sym} 220 0 0 1 {name=l8 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=Msink_1
+C {devices/lab_pin.sym} 780 110 0 0 {name=l2 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=Msink_1
 L=4
 W=16
 nf=1
@@ -64,11 +96,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 -30 0 1 {name=l9 lab=column}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l10 lab=bias_n}
-C {devices/lab_pin.sym} 420 30 0 1 {name=l11 lab=ns}
-C {devices/lab_pin.sym} 420 0 0 1 {name=l12 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=Msink_2
+C {devices/lab_pin.sym} 320 0 0 1 {name=l3 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 450 0 0 0 {name=Msink_2
 L=4
 W=16
 nf=1
@@ -82,11 +111,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 -30 0 1 {name=l13 lab=column}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l14 lab=bias_n}
-C {devices/lab_pin.sym} 620 30 0 1 {name=l15 lab=ns}
-C {devices/lab_pin.sym} 620 0 0 1 {name=l16 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=Msink_3
+C {devices/lab_pin.sym} 470 0 0 1 {name=l4 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=Msink_3
 L=4
 W=16
 nf=1
@@ -100,11 +126,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 -30 0 1 {name=l17 lab=column}
-C {devices/lab_pin.sym} 780 0 0 0 {name=l18 lab=bias_n}
-C {devices/lab_pin.sym} 820 30 0 1 {name=l19 lab=ns}
-C {devices/lab_pin.sym} 820 0 0 1 {name=l20 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=Mswitch
+C {devices/lab_pin.sym} 620 0 0 1 {name=l5 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 640 160 0 1 {name=Mswitch
 L=0.15
 W=4
 nf=1
@@ -118,11 +141,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 -30 0 1 {name=l21 lab=ns}
-C {devices/lab_pin.sym} 980 0 0 0 {name=l22 lab=pdb}
-C {devices/lab_pin.sym} 1020 30 0 1 {name=l23 lab=vss}
-C {devices/lab_pin.sym} 1020 0 0 1 {name=l24 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -300 0 0 {name=Msink_diode
+C {devices/lab_pin.sym} 620 160 0 0 {name=l6 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 1 {name=Msink_diode
 L=4
 W=16
 nf=1
@@ -136,7 +156,6 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 -330 0 1 {name=l90 lab=bias_n}
-C {devices/lab_pin.sym} 380 -300 0 0 {name=l91 lab=bias_n}
-C {devices/lab_pin.sym} 420 -270 0 1 {name=l92 lab=vss}
-C {devices/lab_pin.sym} 420 -300 0 1 {name=l93 lab=vss}
+C {devices/lab_pin.sym} 80 0 0 0 {name=l7 lab=vss}
+C {devices/lab_wire.sym} 400 80 0 0 {name=l8 lab=ns}
+C {devices/lab_wire.sym} 720 160 0 0 {name=l9 lab=pdb}
