@@ -37,6 +37,7 @@ check: test sequencer-timing hold-buffer bias-filter signoff signoff-cells
 CROSSING_BENCHES := settle loop noise standby
 CROSSING_CORNERS := ff_1v70_70c,tt_1v70_m20c,ss_1v70_70c,ss_1v70_m20c_passives_low,ff_1v90_70c_passives_high
 crossings: netlists layouts
+	rm -rf build/crossings
 	-signoff sim -j 4 signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --out build/crossings
 
 clean:

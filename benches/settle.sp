@@ -39,12 +39,12 @@ xcolumn vdd 0 vref iref power_down standby reset sample
 save v(diode0) v(xcolumn.gate_bus) v(xcolumn.xarray.rg0) v(vdd)
 
 * C_sum from a 1 GHz drive at the photodiode, where the follower no longer
-* follows. The discharges below were set on a 16 fF node, so scale them
+* follows. The discharges below were set on a 15.5 fF node, so scale them
 * to reach the same depths on the drawn node.
 alter idiode_probe acmag = 1
 ac lin 1 1g 1g
 let csum = 1/(2*pi*1e9*abs(v(diode0)))
-let scale = real(csum)/16f
+let scale = real(csum)/15.5f
 alter idiode_probe acmag = 0
 let csum_ff = real(csum)*1e15
 echo "csum_ff = $&csum_ff"

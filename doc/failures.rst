@@ -221,12 +221,34 @@ nonlinearity follows the headroom fault above, and the full scale stays at
 Reset-level spread above its limit
 ----------------------------------
 
-The spread bench gives 0.82 mV to 1.99 mV over its 8 fixed-seed samples at tt
-(``signoff sim`` of ``spread``, schematic), against 1 mV in every sample. The
-settle bench at tt ends 1.8 mV below the closed-loop level, so the reset is
-not complete at its end and each pixel's remainder depends on its own M1
-threshold. This cause is a reading of the two runs and has not been separated
-by a run of its own. The fix is still open.
+The spread bench gives 0.78 mV to 2.31 mV over its 8 fixed-seed samples at
+tt, 7 of them over 1 mV (sign-off run of ``.ci/run``, extracted pixel, OTA
+and sink). The first reading put the spread on a reset that ends short of
+its level. The bias family's resizing then brought the settling error at tt
+from 1.8 mV to 0.4 mV, and the spread stayed, so that reading was wrong.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt (``signoff sim`` of ``spread``, 8 samples, schematic cells)
+     - Spread over the 8 samples
+     - Samples over 1 mV
+   * - the design as it stands
+     - 0.52 mV to 1.86 mV
+     - 4
+   * - M1 at W 0.84 um
+     - 0.43 mV to 1.18 mV
+     - 3
+   * - M2 at W 4 um and L 1 um
+     - 0.11 mV to 2.12 mV
+     - 2
+
+A wider M1 halves its threshold spread and helps most. M1's gate capacitance
+to the photodiode changes with its threshold while ``rg`` steps down by
+0.9 V, so each pixel's photodiode step differs. The wider M1 also adds to
+C_f and C_sum and costs 1.8 e- of reset noise at tt, so the design keeps M1
+at 0.42 um while the noise row is open.
+
 
 Bias-line filters outside the loop band
 ---------------------------------------
@@ -245,3 +267,56 @@ family is handled by device area.
 The bank now stays alive in idle rows so that its lines keep their level,
 and it draws 1.5 uA besides the 0.5 uA reference, against 1.0 uA in the
 plan's power budget. Column power stays at 11.2 uW at tt.
+
+Step capacitor with no layout in the kit
+----------------------------------------
+
+The first C_s was two ``cap_vpp_01p8x01p8_m1m2_noshield`` finger
+capacitors, which the kit models but does not draw, so the pixel could not
+be laid out with them. C_s is now two 1.44 um square ``cap_mim_m3_1`` in
+series on one shared bottom plate, about 2.5 fF. The drawn ``rg`` carries
+about 3 fF besides C_s, so the step is 0.86 V at tt (``pixel_step`` bench,
+extracted pixel). On the schematic, which has no ``rg`` wiring, the same
+capacitors step ``rg`` by 1.3 V. The plate between the two capacitors
+floats, so every column bench sets ``rshunt`` through the shared column
+setup.
+
+Settling at the fast corner on the extracted OTA
+------------------------------------------------
+
+The schematic OTA settled within 1.6 mV at ff_1v90_70c, and the drawn OTA
+ends 5.1 mV high (sign-off run, extracted cells). The drawn OTA's folding
+nodes carry about 16 fF each where the schematic estimated 1 fF, and its
+fingers fall in other width bins of the kit's models, which lowers its
+offset by 8 mV to 11 mV and its transconductance by about 10 %
+(``signoff run`` of ``urbisk_ota``). The pull-down that recovers the
+overshoot is then slower.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt (the settle bench's run files with one device changed in the extracted netlist)
+     - Settling error at ff
+     - Overshoot at ff
+     - What else it moved
+   * - one of the two boost tail units cut off
+     - 4.8 mV
+     - 30.5 mV
+     - ss error 53 mV
+   * - boost pair 1 to 24 in place of 1 to 12
+     - 4.7 mV
+     - 32.1 mV
+     - ss error 49 mV
+   * - C_f doubled, M5 at W 0.84 um
+     - 1.4 mV
+     - 31.7 mV
+     - reset noise 13.5 e- at tt and 17.2 e- at ff, photodiode coupling over 3 %
+   * - M5 at W 0.6 um
+     - 2.5 mV
+     - 32.6 mV
+     - reset noise 13.0 e- at tt
+
+A larger C_f pulls the overshoot back faster and settles ff, but raises the
+OTA's share of the reset noise in proportion. The design keeps M5 at
+0.42 um.
+

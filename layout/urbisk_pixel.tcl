@@ -34,7 +34,6 @@ device xm3 nfet_01v8 0.84 0.15 bottom 1.9 1.195
 device xm2 nfet_01v8_lvt 2 0.5 top 3.1 3.6 viasrc 0 viadrn 0 viagate 0 diffcov 25
 device xm5 nfet_01v8 0.42 0.15 none 3.425 5.6 viasrc 0 viadrn 0 diffcov 40
 device xm1 nfet_01v8_lvt 0.42 0.5 none 4.6 5.6 viasrc 0 viadrn 0 diffcov 40
-device xm4 pfet_01v8_lvt 0.42 0.35 top 4.7 7.42
 
 # vertical lines on met2, horizontal lines on met3
 rect metal2 0.25 0 0.59 10
@@ -76,6 +75,11 @@ rect via1 4.865 5.47 5.125 5.73
 # diode has no metal under it.
 rect metal2 2.8 2.4 5.2 5.9
 
+# vdd fence beside the rg poly
+# Keep this fence between the gate_bus line and the rg poly, where it stops the line's fringe.
+# It stays left of the diode's contacts, so the diode's total does not grow.
+rect metal2 2.3 5.6 2.8 6.8
+
 # diode on local interconnect
 rect locali 2.85 4.79 3.73 4.96
 rect locali 3.12 4.79 3.29 5.44
@@ -88,32 +92,54 @@ rect locali 3.73 5.515 4.12 5.685
 rect poly 3.35 5.9 3.5 6.65
 rect poly 4.525 5.9 4.675 6.65
 rect poly 3.35 6.5 4.675 6.65
-rect poly 4.435 6.41 4.765 6.74
-rect polycont 4.515 6.49 4.685 6.66
-rect locali 4.435 6.49 5.105 6.66
+rect poly 4.5 6.41 4.83 6.74
+rect polycont 4.58 6.49 4.75 6.66
+
+# reset-gate switch M4
+# Draw M4 by hand with its two contacts in opposite corners of the diffusion, since the
+# generator puts the gate_bus and rg contacts face to face and Magic couples them by about 14 aF.
+rect pdiff 4.235 7.21 4.525 7.63
+rect pfetlvt 4.525 7.21 4.875 7.63
+rect pdiff 4.875 7.21 5.165 7.63
+rect poly 4.525 7.08 4.875 8.115
+rect polycont 4.615 7.865 4.785 8.035
+rect locali 4.525 7.865 4.875 8.035
+rect pdiffc 4.30 7.42 4.47 7.59
+rect locali 3.89 7.42 4.55 7.59
+rect pdiffc 4.93 7.25 5.10 7.42
+rect locali 4.85 7.25 5.215 7.42
 
 # rg up into the switch drain
-rect locali 4.935 6.49 5.105 7.3
-rect locali 4.935 6.8 7.0 7.0
+rect locali 4.58 6.41 5.215 6.74
+rect locali 5.045 6.41 5.215 7.42
+rect locali 5.045 6.8 7.0 7.0
 
-# reset-gate switch source to gate_bus
-rect metal1 0.85 7.27 4.495 7.57
-rect via1 0.89 7.29 1.15 7.55
+# gate_bus to the switch source
+# Reach the source from the side away from rg and run the strap above M4, clear of the rg
+# poly and the drain.
+rect mcon 3.95 7.42 4.12 7.59
+rect metal1 3.89 7.35 4.18 8.7
+rect metal1 0.85 8.4 4.18 8.7
+rect via1 0.89 8.42 1.15 8.68
 
 # rge_b to the switch gate
+rect mcon 4.615 7.865 4.785 8.035
 rect metal1 4.54 7.79 4.86 8.11
 rect via1 4.57 7.82 4.83 8.08
 rect metal2 4.515 7.79 4.885 8.11
 rect via2 4.56 7.81 4.84 8.09
 
 # n-well tie under vdd
-rect nwell 3.4 6.8 5.75 8.4
-rect nsubdiff 3.6 7.75 3.9 8.2
-rect nsubdiffcont 3.665 7.89 3.835 8.06
-rect locali 3.665 7.8 3.835 8.15
-rect mcon 3.665 7.89 3.835 8.06
-rect metal1 3.6 7.8 4.08 8.15
-rect via1 3.79 7.845 4.05 8.105
+# Run the tie's local interconnect and metal1 under the gate_bus strap and up beside the source
+# pad. They stop the fringe of the strap and the pad before it reaches rg and the diode.
+rect nwell 3.1 6.55 5.75 8.4
+rect nsubdiff 3.45 6.73 3.95 7.1
+rect nsubdiffcont 3.615 6.815 3.785 6.985
+rect locali 3.3 6.815 4.355 6.985
+rect mcon 3.615 6.815 3.785 6.985
+rect metal1 3.3 6.74 4.49 7.06
+rect metal1 4.32 6.74 4.49 7.63
+rect via1 3.79 6.77 4.05 7.03
 
 # substrate tie under vss
 rect psubdiff 7.65 1.75 8.15 2.25
