@@ -103,8 +103,9 @@ Cases 1 to 4 of the second reading of the plan are R10 to R13 below.
      - every bench of the sign-off on the extracted pixel, OTA and sink,
        and ``signoff run`` of ``urbisk_pixel``, ``urbisk_ota`` and
        ``urbisk_sink`` for DRC, LVS and their rows. The extracted cells miss
-       the settling row at ff and the ``rg`` drift row, which the schematic
-       met.
+       the settling row at ff, which the schematic met. The first drawn
+       pixel also missed the ``rg`` drift row through 64 aF from ``rg`` to
+       the gate bus, and its redraw meets it.
    * - R13 no 45 degree margin for the approach
      - approach with M1 at 0.3 nA and 3 nA
      - medium

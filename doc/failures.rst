@@ -24,16 +24,16 @@ floating ``rg`` down by 0.88 V at tt (settle bench, schematic).
 Gate-bus headroom at the slow cold corner
 -----------------------------------------
 
-At ss_1v70_m20c the settle bench ends 32.7 mV below the closed-loop level,
-and the gate bus peaks 62 mV above its ceiling of VDD minus 0.15 V
-(``signoff sim`` of ``settle``, extracted pixel, schematic OTA). The
+At ss_1v70_m20c the settle bench ends 42.3 mV below the closed-loop level,
+and the gate bus peaks 31 mV above its ceiling of VDD minus 0.15 V
+(sign-off run of ``.ci/run``, extracted pixel, OTA and sink). The
 follower needs about 0.7 V of gate-source voltage at 1.5 uA, so the
 photodiode settles near 1.14 V and M1 needs a gate near 1.6 V. A trace of
-that run shows the boost pair taking the gate bus to 1.61 V within 0.2 us.
+the same bench on the schematic OTA shows the boost pair taking the gate bus to 1.61 V within 0.2 us.
 The photodiode then reaches 1.09 V, and the bus sags to 1.57 V while the
 photodiode creeps to 1.11 V over the last 1.5 us, because the 1 to 5 top
 mirror leaves saturation there and sources almost nothing. The loop bench
-shows the same fault at full scale, where the loop keeps 5.6 dB of gain.
+shows the same fault at full scale, where the loop keeps 5.0 dB of gain.
 
 Each attempt below was a ``signoff sim`` of the settle and noise benches at
 the three corners on a copy of the design with the schematic pixel.
@@ -67,11 +67,11 @@ are changes of the plan and are left open.
 Overshoot at the fast hot corner
 --------------------------------
 
-At ff_1v90_70c the photodiode overshoots its level by 28.9 mV from 0.6 V and
-0.3 V below and by 12.3 mV from 0.1 V below (``signoff sim`` of ``settle``,
-extracted pixel). The loop pulls the overshoot back through C_f by taking
-``rg`` down to 0.31 V, so the step then leaves ``rg`` at -0.42 V and 2.34 V
-across the oxide of M1 and M4, against 1.95 V. The boost pair keeps sourcing
+At ff_1v90_70c the photodiode overshoots its level by 35.4 mV from 0.6 V,
+31.4 mV from 0.3 V and 25.5 mV from 0.1 V below (sign-off run of
+``.ci/run``, extracted cells). The loop pulls the overshoot back through C_f
+by taking ``rg`` down to 0.17 V, so the step then leaves ``rg`` at -0.54 V
+and 2.47 V across the oxide of M1 and M4, against 1.95 V. The boost pair keeps sourcing
 current too close to the reference at this corner.
 
 .. list-table::
@@ -108,12 +108,14 @@ The bias family (the reference diode, the bank's copies, the folding sinks
 and the column sink) was then sized for flicker, W 16 um and L 4 um for each
 unit in place of 4 um and 1 um, which took the flicker part at tt from
 12.7 e- to 5.8 e-. The reference diode moved into the sink, beside the units
-that copy it. The noise bench now gives 12.5 e- at tt, 20.6 e- at ss and
-15.7 e- at ff with the drawn pixel, whose wiring adds 1.7 fF to the
-photodiode node (``signoff sim`` of ``noise``). At ss the headroom fault
-above leaves M1 unsuppressed at full scale. The largest shares at tt and full
-scale are the OTA folding sink on the output side (33 %), the follower (9 %)
-and the sink's reference diode (9 %).
+that copy it. The first drawn pixel added 1.7 fF of wiring to the photodiode node and took
+the figure at tt to 12.5 e-. Its redraw keeps the node off metal, 0.53 fF of
+wiring, and the sign-off run of ``.ci/run`` on the extracted pixel, OTA and
+sink gives 11.9 e- at tt, 20.1 e- at ss and 15.2 e- at ff. At ss the
+headroom fault above leaves M1 unsuppressed at full scale. The largest
+shares at tt and full scale are M1 (27 %), the six fingers of the OTA
+folding sink on the output side (21 %), the bias bank's copy into the pmos
+diode (9 %) and the follower (6 %).
 
 .. list-table::
    :header-rows: 1
@@ -169,8 +171,9 @@ Slow approach at the slow hot crossing
 -------------------------------------
 
 At ss, 1.7 V and 70 C, a crossing outside the locked corners, the settle
-bench ends 18.8 mV below the closed-loop level although the gate bus stays
-57.7 mV under its ceiling (``make crossings``, schematic). The limited
+bench ends 20.4 mV below the closed-loop level although the gate bus stays
+82 mV under its ceiling (``make crossings`` at commit 195e3da, extracted
+pixel, OTA and sink). The limited
 pull-up that follows the fast part of the approach does not bring the
 photodiode to its level within the 2 us of the loop at this corner. The fix
 is still open.
@@ -182,8 +185,8 @@ At ss_1v70_m20c the operating points of the column and settle benches failed
 and ngspice fell back to a transient one. The unselected follower sources
 and the hold node are held only by attoamperes of leakage at -20 C. The
 settle bench then took its closed-loop level from that unsettled point and
-gave 94 mV of settling error instead of 33 mV. The column, settle and
-standby benches now set ``rshunt`` to 1e15 ohm, which stands in for that
+gave 94 mV of settling error instead of 33 mV. The shared column setup now
+sets ``rshunt`` to 1e15 ohm for every column bench, which stands in for that
 leakage, and every operating point converges without the fallback. The loop bench ties the same
 nodes to the column through 1e14 ohm and turns the fallback off, and the
 noise bench holds them with 1 pS keepers that make no noise.
@@ -221,8 +224,8 @@ nonlinearity follows the headroom fault above, and the full scale stays at
 Reset-level spread above its limit
 ----------------------------------
 
-The spread bench gives 0.78 mV to 2.31 mV over its 8 fixed-seed samples at
-tt, 7 of them over 1 mV (sign-off run of ``.ci/run``, extracted pixel, OTA
+The spread bench gives 1.14 mV to 1.99 mV over its 8 fixed-seed samples at
+tt, all of them over 1 mV (sign-off run of ``.ci/run``, extracted pixel, OTA
 and sink). The first reading put the spread on a reset that ends short of
 its level. The bias family's resizing then brought the settling error at tt
 from 1.8 mV to 0.4 mV, and the spread stayed, so that reading was wrong.
@@ -285,12 +288,14 @@ Settling at the fast corner on the extracted OTA
 ------------------------------------------------
 
 The schematic OTA settled within 1.6 mV at ff_1v90_70c, and the drawn OTA
-ends 5.1 mV high (sign-off run, extracted cells). The drawn OTA's folding
+ends 6.8 mV high (sign-off run of ``.ci/run``, extracted cells). The drawn OTA's folding
 nodes carry about 16 fF each where the schematic estimated 1 fF, and its
 fingers fall in other width bins of the kit's models, which lowers its
 offset by 8 mV to 11 mV and its transconductance by about 10 %
 (``signoff run`` of ``urbisk_ota``). The pull-down that recovers the
-overshoot is then slower.
+overshoot is then slower. The attempts below changed one device in the run files
+of an earlier ``signoff sim`` of ``settle`` on the first drawn pixel, where
+the error at ff was 5.1 mV.
 
 .. list-table::
    :header-rows: 1

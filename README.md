@@ -17,71 +17,85 @@ A reset ends at one clock edge. `rge_b[k]` rises and opens M4, so `rg` keeps the
 
 ## State of the design
 
-Every analog block exists as a first-cut schematic, and the column netlist joins them. The sequencer runs in ngspice through `d_cosim` and Icarus, in its own timing bench and in the column, spread and wakeup benches, with no ngspice error. Its outputs reach the column 25 ns after their clock edge, which is the d_cosim delay that lets ngspice schedule every edge without cutting back a time step.
+Every analog block is an xschem schematic with drawn wires and a symbol that fixes its port order, and the column netlist joins them. The pixel, the OTA and the sink are also drawn, one Magic script each in `layout`, and the sign-off simulates them from their extracted layouts in every bench. The sequencer runs in ngspice through `d_cosim` and Icarus, in its own timing bench and in the column, spread and wakeup benches, with no ngspice error. Its outputs reach the column 25 ns after their clock edge.
 
 | Block | Form | State |
 |---|---|---|
-| `urbisk_pixel` | xschem schematic | first cut, with C_s of two 0.8 fF finger capacitors |
-| `urbisk_ota` | xschem schematic | first cut, folded cascode with a boost pair, limited pull-up and output switch |
-| `urbisk_sink` | xschem schematic | first cut |
-| `urbisk_bias` | xschem schematic | first cut |
-| `urbisk_sample_hold` | xschem schematic | first cut |
-| `urbisk_buffer` | xschem schematic | first cut |
-| `urbisk_column` | SPICE netlist | 16 pixels, one kit delay cell a row on `rge`, wire estimates and the column blocks |
-| `urbisk_sequencer` | SystemVerilog | first cut, timing bench passes in both modes and through standby |
-| `urbisk.noise` | Python | built, with its tests |
+| `urbisk_pixel` | schematic and layout | 10 um square, C_s of two MIM capacitors in series, DRC, LVS and its own row pass |
+| `urbisk_ota` | schematic and layout | folded cascode with a boost pair, limited pull-up and output switch, DRC, LVS and its own row pass |
+| `urbisk_sink` | schematic and layout | the column's reference diode and three units, common-centroid, DRC, LVS and its own row pass |
+| `urbisk_bias` | schematic | stays alive in idle rows, filtered `bias_n` and `bias_p`, pulled to its rails only by `standby` |
+| `urbisk_sample_hold` | schematic | transmission gate with dummies and a 1 pF hold capacitor |
+| `urbisk_buffer` | schematic | pfet follower into the 1 pF output load |
+| `urbisk_column` | SPICE netlist | 16 pixels, one kit delay cell a row on `rge`, the column blocks |
+| `urbisk_sequencer` | SystemVerilog | row table in both modes, idle rows and standby, with a `standby` output for the bias bank |
+| `urbisk.noise` | Python | integrates the reset-noise estimate, with its tests |
+
+The column's ports are those of the plan with one more input, `standby`, which the sequencer holds high while `run` is low. It alone opens `iref` and pulls the bias lines to their rails, so that the filtered lines keep their level through the idle rows, where `power_down` cuts only the branch currents. The drawn cells are described in `doc/layout.rst`.
 
 ## Results
 
-Every figure below comes from the schematic, from the whole sign-off run of `.ci/run` on a clean clone (its `build/signoff/urbisk/spec/values.csv`), and the spread from its 8 fixed-seed samples. That run's last line is `SIGNOFF OPEN urbisk (not signed off)`, so the column is not signed off. Every unmet row stands in `signoff/pending` with its reason.
+Every figure below comes from the whole sign-off run of `.ci/run` on a clean clone at commit 3f51bb3 (its `build/signoff/urbisk/spec/values.csv`), with the pixel, OTA and sink extracted from their layouts and the other blocks simulated from their schematics. The spread comes from its 8 fixed-seed samples. That run's last line is `SIGNOFF OPEN urbisk (not signed off)`, so the column is not signed off. Every unmet row stands in `signoff/pending` with its reason, and the attempts made on each are in `doc/failures.rst`.
 
 | Row | Limit | tt_1v80_27c | ss_1v70_m20c | ff_1v90_70c | Bench |
 |---|---|---|---|---|---|
 | function_typical | 16 levels | 16 | | | column |
 | function | 16 levels | 16 | 16 | 16 | column |
-| linearity | at most 3 mV | 2.48 | 5.90, missed | 2.65 | column |
-| swing | at least 300 mV | 376.9 | 380.0 | 378.4 | column |
-| linearity_stretch | at most 1 % | 0.74 | | | column |
-| reset_noise | at most 12 e- | 16.7, missed | 20.9, missed | 20.6, missed | noise |
-| reset_noise_stretch | at most 8 e- | 16.7, missed | | | noise |
-| reset_settle | at most 2 mV | 1.73 | 33.1, missed | 1.90 | settle |
-| reset_start | at least 600 mV | 625 | 621 | 627 | settle |
-| reset_spread | at most 1 mV in each of 8 samples | 0.82 to 1.99, missed | | | spread |
-| loop_phase_margin | at least 50 deg | 91.5 | 91.6 | 74.1 | loop |
-| column_power | at most 15 uW | 11.0 | | | power |
-| standby_current | at most 100 nA | | | 54.4 | standby |
-| wakeup_from_below (project row) | at least 100 mV | | | 570 | wakeup |
-| rg_drift (project row) | at most 10 mV | 0.41 | 0.12 | 2.32 | column |
-| oxide_stress (project row) | at most 1.95 V | 1.31 | 1.03 | 2.58, missed | settle |
+| linearity | at most 3 mV | 1.94 | 9.64, missed | 1.94 | column |
+| swing | at least 300 mV | 362.9 | 368.5 | 363.1 | column |
+| linearity_stretch | at most 1 % | 0.60 | | | column |
+| reset_noise | at most 12 e- | 11.9 | 20.1, missed | 15.2, missed | noise |
+| reset_noise_stretch | at most 8 e- | 11.9, missed | | | noise |
+| reset_settle | at most 2 mV | 0.41 | 42.3, missed | 6.82, missed | settle |
+| reset_start | at least 600 mV | 636 | 636 | 635 | settle |
+| reset_spread | at most 1 mV in each of 8 samples | 1.14 to 1.99, missed | | | spread |
+| loop_phase_margin | at least 50 deg | 93.2 | 96.1 | 65.6 | loop |
+| column_power | at most 15 uW | 10.9 | | | power |
+| standby_current | at most 100 nA | | | 54.5 | standby |
+| wakeup_from_below (project row) | at least 100 mV | | | 549 | wakeup |
+| rg_drift (project row) | at most 10 mV | 2.16 | 2.42 | 0.20 | column |
+| oxide_stress (project row) | at most 1.95 V | 1.20 | 0.97 | 2.47, missed | settle |
+
+Each drawn cell has a row of its own in its configuration of kind analog, run by `.ci/run` in the same run, on the extracted cell at the three corners.
+
+| Cell | Row | Limit | tt_1v80_27c | ss_1v70_m20c | ff_1v90_70c |
+|---|---|---|---|---|---|
+| `urbisk_pixel` | photodiode_coupling | 1.5 % to 3 % | 2.60 | 2.46 | 2.85 |
+| `urbisk_ota` | ota_offset | -20 mV to 60 mV | 27.6 | 24.4 | 27.8 |
+| `urbisk_sink` | sink_compliance | at most 5 % | 4.03 | 4.36 | 3.86 |
 
 Reset noise is an estimate from `.noise` of the closed loop at its settled point, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench integrates v(diode) - k v(follower) with k = C_gs2 / C_sum from 1 Hz to 10 GHz, where the last decade adds under 2 %, and refers it to electrons by C_sum. The 1 pF hold sample is not part of it.
 
-The margin at ss_1v70_m20c and full scale is measured where the loop has only 5.3 dB of gain, because the gate bus needs 1.55 V and the OTA output stage is near its ceiling there. That point is not a stable loop with room, and the headroom fault behind it is open (see the design failures note).
+The margin at ss_1v70_m20c and full scale is measured where the loop has only 5.0 dB of gain, because the OTA's top mirror leaves saturation near VDD minus 0.1 V. That point is not a stable loop with room, and the headroom fault behind it is open.
 
-Runs that the design review asked for, beside the locked rows, from the same sign-off run unless the row says otherwise:
+Runs that the design review asked for, beside the locked rows, from the same sign-off run:
 
-| Run | Figure | Where |
+| Run | Figure | Bench |
 |---|---|---|
-| photodiode overshoot from 0.6 V, 0.3 V and 0.1 V below, dark | none at tt (ends 1.7 mV low), 31.8, 28.1 and 6.6 mV at ff | settle |
-| gate-bus margin under VDD minus 0.15 V, dark | 67 mV at tt, -51 mV at ss, 198 mV at ff | settle |
-| `rg` before and after the step, dark | 1.42 V and 0.54 V at tt, 1.57 V and 0.71 V at ss, 0.25 V and -0.65 V at ff | settle |
-| photodiode step at the end of reset, dark | 21.5 mV at tt, 20.2 mV at ss, 21.9 mV at ff | settle |
-| margin with M1 at 0.3 nA, 3 nA, 30 nA | 113 deg, no crossing, no crossing at tt, 47 deg, 79 deg, no crossing at ff | loop |
-| largest noise shares at full scale, tt | OTA folding sink 38 %, bias reference 15 %, M1 10 % | noise |
-| largest voltage across the oxide over the column run | 1.80 V at tt, 1.70 V at ss, 2.18 V at ff | column |
+| photodiode overshoot from 0.6 V, 0.3 V and 0.1 V below, dark | none at tt, 35.4, 31.4 and 25.5 mV at ff | settle |
+| gate-bus margin under VDD minus 0.15 V, dark | 114 mV at tt, -31 mV at ss, 258 mV at ff | settle |
+| `rg` before and after the step, dark | 1.35 V and 0.63 V at tt, 1.57 V and 0.79 V at ss, 0.17 V and -0.54 V at ff | settle |
+| photodiode step at the end of reset, dark | 17.3 mV at tt, 18.1 mV at ss, 16.9 mV at ff | settle |
+| margin with M1 at 0.3 nA, 3 nA, 30 nA | 111 deg, no crossing, no crossing at tt, 38 deg, 68 deg, no crossing at ff | loop |
+| largest noise shares at full scale, tt | M1 27 %, output folding sink 21 %, bias copy into the pmos diode 9 %, follower 6 % | noise |
+| bias lines at row 0 after the idle rows, largest change from row 15 | 0.13 mV at tt, 0.12 mV at ss, 0.23 mV at ff | column |
+| column level at the end of reset, row 0 against row 15 | 0.24 mV at tt, 0.14 mV at ss, -0.05 mV at ff | column |
+| largest voltage across the oxide over the column run | 1.80 V at tt, 1.70 V at ss, 2.55 V at ff | column |
 | sequencer edges of row 0 against the row table | no edge off by more than 5 ns at any corner | column |
-| column bench CPU time | 0.27 s per simulated microsecond (194 s for 726 us, `signoff sim` at tt) | column |
-| CI wall time | 323 s for `.ci/run` on a clean clone | `.ci/run` |
+| CI wall time | 441 s for `.ci/run` on a clean clone | `.ci/run` |
 
-The crossings outside the locked corners are recorded in `doc/crossings.rst`, and each design failure with its cause and fix in `doc/failures.rst`.
+The crossings outside the locked corners, passives against transistors among them, are recorded in `doc/crossings.rst`, and each design failure with its cause and the attempts made on it in `doc/failures.rst`.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make signoff` | netlists the schematics, builds the cosimulated sequencer and runs `signoff run signoff/urbisk.toml` |
-| `make check` | runs the Python tests, the sequencer timing bench, then the sign-off |
+| `make signoff` | netlists the schematics, draws the layouts, builds the cosimulated sequencer and runs `signoff run signoff/urbisk.toml` |
+| `make signoff-cells` | runs `signoff run` on the configuration of each drawn cell |
+| `make check` | runs the Python tests, the sequencer timing bench, the block benches, the sign-off and the drawn cells' configurations |
 | `make sequencer-timing` | runs the sequencer timing bench alone |
+| `make hold-buffer`, `make bias-filter` | run the block benches of the sample-and-hold with the buffer, and of the bias filters |
+| `make layouts`, `make pictures` | draw the cells into `build/layout`, and write their pictures into `doc` |
 | `make crossings` | runs the settle, loop, noise and standby benches at the crossings outside the locked corners |
 
 The test command of the project is `make check`, which `.ci/run` calls after installing what it needs.
