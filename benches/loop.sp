@@ -23,25 +23,6 @@ xarray vdd 0 column gate_bus_array
 + diode0 diode1 diode2 diode3 diode4 diode5 diode6 diode7 diode8 diode9 diode10 diode11 diode12 diode13 diode14 diode15 urbisk_array
 xblocks vdd 0 vref iref power_down standby reset sample column gate_bus out urbisk_column_blocks
 
-* Tie each unselected follower and the hold node to the column through 100 Tohm,
-* since only attoamperes hold them at ss and -20 C and Newton fails there.
-rfollower1 xarray.xpixel1.follower column 1e14
-rfollower2 xarray.xpixel2.follower column 1e14
-rfollower3 xarray.xpixel3.follower column 1e14
-rfollower4 xarray.xpixel4.follower column 1e14
-rfollower5 xarray.xpixel5.follower column 1e14
-rfollower6 xarray.xpixel6.follower column 1e14
-rfollower7 xarray.xpixel7.follower column 1e14
-rfollower8 xarray.xpixel8.follower column 1e14
-rfollower9 xarray.xpixel9.follower column 1e14
-rfollower10 xarray.xpixel10.follower column 1e14
-rfollower11 xarray.xpixel11.follower column 1e14
-rfollower12 xarray.xpixel12.follower column 1e14
-rfollower13 xarray.xpixel13.follower column 1e14
-rfollower14 xarray.xpixel14.follower column 1e14
-rfollower15 xarray.xpixel15.follower column 1e14
-rhold xblocks.hold column 1e14
-
 * Tian's probe, series voltage and shunt current on the array side
 vprobe gate_bus_array gate_bus dc 0 ac 0
 iprobe 0 gate_bus_array dc 0 ac 0

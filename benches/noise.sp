@@ -22,25 +22,6 @@ xcolumn vdd 0 vref iref power_down standby reset sample
 + diode0 diode1 diode2 diode3 diode4 diode5 diode6 diode7 diode8 diode9 diode10 diode11 diode12 diode13 diode14 diode15
 + out urbisk_column
 
-* Hold each idle row's follower source with a noiseless 1 pS keeper. Between its
-* off follower and off select switch it floats at DC, and at ss ngspice then falls
-* back to a transient operating point that leaves M1 unsettled.
-bkeeper1 xcolumn.xarray.xpixel1.follower 0 i=1p*v(xcolumn.xarray.xpixel1.follower)
-bkeeper2 xcolumn.xarray.xpixel2.follower 0 i=1p*v(xcolumn.xarray.xpixel2.follower)
-bkeeper3 xcolumn.xarray.xpixel3.follower 0 i=1p*v(xcolumn.xarray.xpixel3.follower)
-bkeeper4 xcolumn.xarray.xpixel4.follower 0 i=1p*v(xcolumn.xarray.xpixel4.follower)
-bkeeper5 xcolumn.xarray.xpixel5.follower 0 i=1p*v(xcolumn.xarray.xpixel5.follower)
-bkeeper6 xcolumn.xarray.xpixel6.follower 0 i=1p*v(xcolumn.xarray.xpixel6.follower)
-bkeeper7 xcolumn.xarray.xpixel7.follower 0 i=1p*v(xcolumn.xarray.xpixel7.follower)
-bkeeper8 xcolumn.xarray.xpixel8.follower 0 i=1p*v(xcolumn.xarray.xpixel8.follower)
-bkeeper9 xcolumn.xarray.xpixel9.follower 0 i=1p*v(xcolumn.xarray.xpixel9.follower)
-bkeeper10 xcolumn.xarray.xpixel10.follower 0 i=1p*v(xcolumn.xarray.xpixel10.follower)
-bkeeper11 xcolumn.xarray.xpixel11.follower 0 i=1p*v(xcolumn.xarray.xpixel11.follower)
-bkeeper12 xcolumn.xarray.xpixel12.follower 0 i=1p*v(xcolumn.xarray.xpixel12.follower)
-bkeeper13 xcolumn.xarray.xpixel13.follower 0 i=1p*v(xcolumn.xarray.xpixel13.follower)
-bkeeper14 xcolumn.xarray.xpixel14.follower 0 i=1p*v(xcolumn.xarray.xpixel14.follower)
-bkeeper15 xcolumn.xarray.xpixel15.follower 0 i=1p*v(xcolumn.xarray.xpixel15.follower)
-
 * zero-valued probes, each driving its node
 idiode_probe 0 diode0 dc 0 ac 1
 ifollower_probe 0 xcolumn.xarray.xpixel0.follower dc 0 ac 0
