@@ -187,9 +187,9 @@ and the hold node are held only by attoamperes of leakage at -20 C. The
 settle bench then took its closed-loop level from that unsettled point and
 gave 94 mV of settling error instead of 33 mV. The shared column setup now
 sets ``rshunt`` to 1e15 ohm for every column bench, which stands in for that
-leakage, and every operating point converges without the fallback. The loop bench ties the same
-nodes to the column through 1e14 ohm and turns the fallback off, and the
-noise bench holds them with 1 pS keepers that make no noise.
+leakage, and every operating point converges without the fallback. The loop
+bench also turns the fallback off, so that a failed operating point stops
+its point.
 
 Nonlinear transfer at the slow cold corner
 ------------------------------------------
@@ -325,3 +325,16 @@ A larger C_f pulls the overshoot back faster and settles ff, but raises the
 OTA's share of the reset noise in proportion. The design keeps M5 at
 0.42 um.
 
+
+Reset gate coupled to the gate bus in the first drawn pixel
+-----------------------------------------------------------
+
+The first drawn pixel put M4's ``rg`` and ``gate_bus`` contacts face to
+face and ran the ``rg`` wiring near the gate-bus line, 64 aF between them
+against about 5.5 fF on ``rg``. The gate bus swings by about 1.4 V in every
+other row, so the column bench moved a dark pixel's ``rg`` by 13.6 mV
+between the end of its reset and its next read (``signoff run`` of the
+column bench, extracted cells), over the 10 mV of ``rg_drift``. M4 is now
+drawn with its contacts in opposite corners and the gate bus reaches its
+source from the side away from ``rg``, 9 aF between them, and the drift is
+2.4 mV at most (sign-off run of ``.ci/run``).
