@@ -35,7 +35,7 @@ The column's ports are those of the plan with one more input, `standby`, which t
 
 ## Results
 
-Every figure below comes from the whole sign-off run of `.ci/run` on a clean clone at commit 3f51bb3 (its `build/signoff/urbisk/spec/values.csv`), with the pixel, OTA and sink extracted from their layouts and the other blocks simulated from their schematics. The spread comes from its 8 fixed-seed samples. That run's last line is `SIGNOFF OPEN urbisk (not signed off)`, so the column is not signed off. Every unmet row stands in `signoff/pending` with its reason, and the attempts made on each are in `doc/failures.rst`.
+Every figure below comes from the whole sign-off run of `.ci/run` on a clean clone at commit 778106c (its `build/signoff/urbisk/spec/values.csv`), with the pixel, OTA and sink extracted from their layouts and the other blocks simulated from their schematics. The spread comes from its 8 fixed-seed samples. That run's last line is `SIGNOFF OPEN urbisk (not signed off)`, so the column is not signed off. Every unmet row stands in `signoff/pending` with its reason, and the attempts made on each are in `doc/failures.rst`.
 
 | Row | Limit | tt_1v80_27c | ss_1v70_m20c | ff_1v90_70c | Bench |
 |---|---|---|---|---|---|
@@ -82,7 +82,7 @@ Runs that the design review asked for, beside the locked rows, from the same sig
 | column level at the end of reset, row 0 against row 15 | 0.24 mV at tt, 0.14 mV at ss, -0.05 mV at ff | column |
 | largest voltage across the oxide over the column run | 1.80 V at tt, 1.70 V at ss, 2.55 V at ff | column |
 | sequencer edges of row 0 against the row table | no edge off by more than 5 ns at any corner | column |
-| CI wall time | 441 s for `.ci/run` on a clean clone | `.ci/run` |
+| CI wall time | 372 s for `.ci/run` on a clean clone | `.ci/run` |
 
 The crossings outside the locked corners, passives against transistors among them, are recorded in `doc/crossings.rst`, and each design failure with its cause and the attempts made on it in `doc/failures.rst`.
 
