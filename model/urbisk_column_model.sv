@@ -38,7 +38,7 @@ module urbisk_column_model (
     real dark_current_a;
     real follower_gain, follower_offset_v;
     real c_sum_f, c_gs2_f, c_f_f, c_rg_f, c_load_f, c_hold_f;
-    real gm_s, gm1_dark_s, gm1_full_s, slope_factor;
+    real gm_s, g_out_dark_s, g_out_full_s, gm1_dark_s, gm1_full_s, slope_factor;
     real s_i_dark, s_i_full;
     real ota_white_v2, ota_flicker_v2;
     real follower_white_v2, follower_flicker_v2;
@@ -105,6 +105,8 @@ module urbisk_column_model (
                     "c_load_f":            c_load_f = value;
                     "c_hold_f":            c_hold_f = value;
                     "gm_s":                gm_s = value;
+                    "g_out_dark_s":        g_out_dark_s = value;
+                    "g_out_full_s":        g_out_full_s = value;
                     "gm1_dark_s":          gm1_dark_s = value;
                     "gm1_full_s":          gm1_full_s = value;
                     "slope_factor":        slope_factor = value;
@@ -122,8 +124,8 @@ module urbisk_column_model (
             end
         end
         $fclose(file);
-        if (found != 27) begin
-            $fatal(1, "urbisk_column_model: %0d of 27 parameters in %s", found, path);
+        if (found != 29) begin
+            $fatal(1, "urbisk_column_model: %0d of 29 parameters in %s", found, path);
         end
     endtask
 
@@ -143,11 +145,12 @@ module urbisk_column_model (
     endfunction
 
     // Reset noise in electrons at a settled current. The OTA integrates the
-    // column error onto C_L at the rate a = gm A_sf / C_L and acts on the
-    // photodiode through C_f and through gm1 of M1, so
+    // column error onto C_L at the rate a = gm A_sf / C_L, with its output
+    // conductance as the pole w_o = g_out / C_L, and acts on the photodiode
+    // through C_f and through gm1 of M1, so
     //   v_d / (v_n / A_sf) = a (s C_f + gm1) / D(s)
-    //   v_d / i_n          = s / D(s)
-    //   D(s) = s^2 C_sum + s (n gm1 + a C_f) + a gm1.
+    //   v_d / i_n          = (s + w_o) / D(s)
+    //   D(s) = (s C_sum + n gm1)(s + w_o) + a (s C_f + gm1).
     // The stored charge is v(diode) - k v(follower). A source at the OTA side
     // or in M1 moves the follower with the photodiode and is referred to
     // electrons by C_sum - A_sf C_gs2. A source on the follower side (M2, the
@@ -156,6 +159,7 @@ module urbisk_column_model (
     function automatic real reset_noise_electrons(input real current);
         real gm1;
         real s_i;
+        real output_pole;
         real frequency;
         real next_frequency;
         real omega;
@@ -167,16 +171,17 @@ module urbisk_column_model (
         real step;
         gm1 = between(current, gm1_dark_s, gm1_full_s);
         s_i = between(current, s_i_dark, s_i_full);
+        output_pole = between(current, g_out_dark_s, g_out_full_s) / c_load_f;
         step = 10.0 ** (1.0 / POINTS_PER_DECADE);
         total = 0.0;
         frequency = LOWEST_FREQUENCY;
         while (frequency < HIGHEST_FREQUENCY) begin
             next_frequency = frequency * step;
             omega = 2.0 * PI * frequency * $sqrt(step);
-            denominator = (integrator_rate * gm1 - omega * omega * c_sum_f) ** 2
-                          + (omega * (slope_factor * gm1 + integrator_rate * c_f_f)) ** 2;
+            denominator = (slope_factor * gm1 * output_pole + integrator_rate * gm1 - omega ** 2 * c_sum_f) ** 2
+                          + (omega * (c_sum_f * output_pole + slope_factor * gm1 + integrator_rate * c_f_f)) ** 2;
             voltage_gain2 = integrator_rate ** 2 * (gm1 ** 2 + (omega * c_f_f) ** 2) / denominator;
-            current_gain2 = omega ** 2 / denominator;
+            current_gain2 = (omega ** 2 + output_pole ** 2) / denominator;
             density = ((ota_white_v2 + ota_flicker_v2 / (frequency * $sqrt(step))) * c_conversion_f ** 2
                        + (follower_white_v2 + follower_flicker_v2 / (frequency * $sqrt(step))) * c_sum_f ** 2)
                       * voltage_gain2 / follower_gain ** 2

@@ -62,7 +62,8 @@ module urbisk_model_record;
         for (int k = 0; k < 16; k++) photocurrent[k] = (k % 2 == 1) ? full_scale : 0.0;
         #(2 * CLOCK_PERIOD + CLOCK_PERIOD / 2) reset_n = 1'b1;
         run = 1'b1;
-        wait (model.frame == frames + 1 && sel == '0);
+        wait (model.frame == frames + 1);
+        @(posedge power_down);
         if (model.violations != 0) $fatal(1, "urbisk_model_record: %0d protocol violations", model.violations);
         $finish;
     end

@@ -103,12 +103,12 @@ def read_values(path, names):
     return values
 
 
-def read_spectrum(path):
+def read_spectrum(path, column=TOTAL_COLUMN):
     path = Path(path)
     lines = read_text(path)
     names = lines[0].split()
-    if FREQUENCY_COLUMN not in names or TOTAL_COLUMN not in names:
-        raise InputError(path, f"header '{lines[0].strip()}' lacks '{FREQUENCY_COLUMN}' or '{TOTAL_COLUMN}'")
+    if FREQUENCY_COLUMN not in names or column not in names:
+        raise InputError(path, f"header '{lines[0].strip()}' lacks '{FREQUENCY_COLUMN}' or '{column}'")
     if len(set(names)) != len(names):
         raise InputError(path, f"header '{lines[0].strip()}' repeats a column name")
     rows = []
@@ -121,13 +121,13 @@ def read_spectrum(path):
         raise InputError(path, f"has {len(rows)} data rows, at least 2 are needed")
     table = numpy.array(rows)
     frequency = table[:, names.index(FREQUENCY_COLUMN)]
-    density = table[:, names.index(TOTAL_COLUMN)]
+    density = table[:, names.index(column)]
     if not numpy.all(numpy.isfinite(frequency)) or frequency[0] <= 0.0:
         raise InputError(path, "frequencies must be finite and positive")
     if not numpy.all(numpy.diff(frequency) > 0.0):
         raise InputError(path, "frequencies must be strictly increasing")
     if not numpy.all(numpy.isfinite(density)) or numpy.any(density < 0.0):
-        raise InputError(path, f"column '{TOTAL_COLUMN}' must be finite and non-negative")
+        raise InputError(path, f"column '{column}' must be finite and non-negative")
     if frequency[0] > LOWEST_FREQUENCY * (1 + 1e-9):
         raise InputError(path, f"starts at {frequency[0]:g} Hz, above {LOWEST_FREQUENCY:g} Hz")
     return frequency, density

@@ -1,0 +1,147 @@
+import math
+from pathlib import Path
+
+import numpy
+import pytest
+
+from urbisk import model
+
+ROWS = 16
+
+
+def write_record(path, frames, sigma_dark, sigma_full, offsets_mv=None, header=None):
+    # even rows dark, odd rows at full scale, frame 1 as the first read after standby
+    generator = numpy.random.default_rng(7)
+    offsets_mv = numpy.zeros(ROWS) if offsets_mv is None else numpy.asarray(offsets_mv)
+    lines = [header or ",".join(model.RECORD_COLUMNS)]
+    for frame in range(1, frames + 2):
+        for row in range(ROWS):
+            full = row % 2 == 1
+            noise_e = generator.normal(0.0, sigma_full if full else sigma_dark)
+            out = 1.1 + offsets_mv[row] / 1000.0 + noise_e * 1e-5
+            lines.append(f"{frame},{row},{18e-12 if full else 0.0:.6e},{noise_e:.6e},1.07,{out:.9f}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_fit_recovers_white_and_flicker():
+    frequency = numpy.logspace(0, 8, 81)
+    white, flicker = model.fit_density(frequency, 2e-14 + 3e-11 / frequency)
+    assert white == pytest.approx(2e-14, rel=1e-3)
+    assert flicker == pytest.approx(3e-11, rel=1e-3)
+
+
+def test_fit_tells_white_from_flicker():
+    frequency = numpy.logspace(0, 8, 81)
+    white, flicker = model.fit_density(frequency, 3e-11 + 2e-14 / frequency)
+    assert white == pytest.approx(3e-11, rel=1e-3)
+    assert flicker == pytest.approx(2e-14, rel=1e-2)
+
+
+def test_fit_needs_points_in_its_band():
+    with pytest.raises(model.ModelError):
+        model.fit_density([1e7, 1e8, 1e9], [1e-14, 1e-14, 1e-14])
+
+
+def test_fit_refuses_a_zero_density():
+    frequency = numpy.logspace(0, 6, 13)
+    density = numpy.full_like(frequency, 1e-14)
+    density[3] = 0.0
+    with pytest.raises(model.ModelError):
+        model.fit_density(frequency, density)
+
+
+def test_record_gives_each_point_its_own_noise(tmp_path):
+    path = tmp_path / "record.csv"
+    write_record(path, 2000, 4.0, 9.0)
+    record = model.read_record(path, 2000)
+    assert model.record_statistics(record, "dark")["noise_e"] == pytest.approx(4.0, rel=0.03)
+    assert model.record_statistics(record, "full")["noise_e"] == pytest.approx(9.0, rel=0.03)
+
+
+def test_pedestal_spread_is_the_spread_of_pixel_means(tmp_path):
+    path = tmp_path / "record.csv"
+    offsets = [0.0, 0.0, 2.0, 0.0, -2.0, 0.0] + [0.0] * 10
+    write_record(path, 200, 0.01, 0.01, offsets_mv=offsets)
+    record = model.read_record(path, 200)
+    dark_means = numpy.array([0.0, 2.0, -2.0, 0.0, 0.0, 0.0, 0.0, 0.0])
+    assert model.record_statistics(record, "dark")["pedestal_spread_mv"] == pytest.approx(dark_means.std(), rel=0.01)
+    assert model.record_statistics(record, "full")["pedestal_spread_mv"] < 0.01
+
+
+def test_error_is_relative_to_the_transistors_in_both_directions():
+    assert model.error_pct(11.0, 10.0) == pytest.approx(10.0)
+    assert model.error_pct(9.0, 10.0) == pytest.approx(10.0)
+    assert model.error_pct(10.0, 11.0) == pytest.approx(100.0 / 11.0)
+    with pytest.raises(model.ModelError):
+        model.error_pct(10.0, 0.0)
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.read_record(tmp_path / "record.csv", 10)
+
+
+def test_short_record_fails(tmp_path):
+    path = tmp_path / "record.csv"
+    write_record(path, 9, 4.0, 9.0)
+    with pytest.raises(model.ModelError):
+        model.read_record(path, 10)
+
+
+def test_garbled_record_fails(tmp_path):
+    path = tmp_path / "record.csv"
+    write_record(path, 10, 4.0, 9.0)
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40].replace(",1.07,", ",nan,")
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(model.ModelError):
+        model.read_record(path, 10)
+
+
+def test_record_with_another_header_fails(tmp_path):
+    path = tmp_path / "record.csv"
+    write_record(path, 10, 4.0, 9.0, header="frame,row,photocurrent_a,noise_e,diode_v,out_v")
+    with pytest.raises(model.ModelError):
+        model.read_record(path, 10)
+
+
+def test_figures_are_read_and_a_word_fails():
+    figures = model.read_figures("gm_full_s = 5.9E-06\nDoing analysis\nc_f_full_f = 4.1e-16\n", "run")
+    assert figures == {"gm_full_s": 5.9e-06, "c_f_full_f": 4.1e-16}
+    with pytest.raises(model.ModelError):
+        model.read_figures("s_i_full = \n", "run")
+    with pytest.raises(model.ModelError):
+        model.figure(figures, "gm1_full_s", "run")
+
+
+def test_log_with_an_error_fails(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text("level_full_v = 1.07\nError: no such vector onoise_spectrum\n")
+    with pytest.raises(model.ModelError):
+        model.check_log(path)
+
+
+def test_deck_takes_the_corner_in_place_of_its_own_models(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
+                    ".include column_cells.spice\n.param vdd=1.8\n.include column_setup.spice\nr1 a 0 1k\n.end\n")
+    text = model.assemble(deck, "header.spice", "cells.spice", Path("/root"), Path("/kit"))
+    lines = text.splitlines()
+    assert lines[0] == "title"
+    assert ".include header.spice" in lines and ".include cells.spice" in lines
+    assert ".include /root/benches/column_setup.spice" in lines
+    assert not any(line.startswith(".lib") or line == ".param vdd=1.8" or line == ".include column_cells.spice"
+                   for line in lines)
+
+
+def test_histogram_counts_every_value(tmp_path):
+    path = tmp_path / "histogram.csv"
+    values = numpy.array([-3.0, -1.0, 0.0, 0.5, 2.0, 3.0])
+    model.write_histogram(path, values, "noise_e")
+    lines = path.read_text().splitlines()
+    assert lines[0] == "noise_e,count"
+    counts = [int(line.split(",")[1]) for line in lines[1:]]
+    centres = [float(line.split(",")[0]) for line in lines[1:]]
+    assert sum(counts) == len(values)
+    assert len(counts) == model.HISTOGRAM_BINS
+    assert math.isclose(centres[0], -centres[-1])
