@@ -89,6 +89,7 @@ foreach current 0 $&full_scale 0.3n 3n 30n
   let gain = -1/(1 - 1/tian)
   let gain_db = db(gain)
   let gain_phase = cph(gain)*180/pi
+  set gain_plot_{$point} = $curplot
   let low_frequency_gain = gain_db[0]
   echo "loop_gain_{$point}_db = $&low_frequency_gain"
   if gain_db[0] lt 20
@@ -124,6 +125,14 @@ if $?margin_dark and $?margin_full
   end
 else
   echo "loop: no margin at dark or at full scale"
+end
+
+* full-scale loop gain for the datasheet's plot
+set wr_singlescale
+set wr_vecnames
+if $?gain_plot_full
+  setplot $gain_plot_full
+  wrdata loop_gain_full.txt gain_db gain_phase
 end
 .endc
 .end

@@ -111,5 +111,15 @@ let oxide_v = max(tran1.oxide, tran4.oxide)
 echo "oxide_v = $&oxide_v"
 echo "error_mv = $&error_mv"
 echo "step_mv = $&step_mv"
+
+* full-scale run from 0.6 V below, thinned for the datasheet's plot
+set wr_singlescale
+set wr_vecnames
+setplot new
+compose time start=3u stop=6u step=2n
+setscale time
+let diode = interpolate(tran4.v(diode0))
+let gate_bus = interpolate(tran4.v(xcolumn.gate_bus))
+wrdata settle_full.txt diode gate_bus
 .endc
 .end
