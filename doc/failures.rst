@@ -338,3 +338,22 @@ column bench, extracted cells), over the 10 mV of ``rg_drift``. M4 is now
 drawn with its contacts in opposite corners and the gate bus reaches its
 source from the side away from ``rg``, 9 aF between them, and the drift is
 2.4 mV at most (sign-off run of ``.ci/run``).
+
+Column model with an ideal integrator
+-------------------------------------
+
+The first cut of the column model took the OTA as an ideal integrator of
+the column error onto C_L. At tt_1v80_27c it gave 10.1 e- at dark and
+14.2 e- at full scale, against 9.94 e- and 11.9 e- from the closed-loop
+``.noise`` of the same corner (model bench, ``signoff sim``, extracted
+pixel, OTA and sink), so the full-scale figure was 20 % high. The loop
+bench shows only 28.7 dB of loop gain at 0.1 Hz at full scale, where the
+gate bus sits at 1.39 V. The OTA's output conductance there is 0.17 uS,
+which puts a pole at 260 kHz, right at the loop crossover, and weakens the
+gm1 path that the ideal integrator had made strong. The model bench now
+measures the output conductance at dark and at full scale with the gate
+bus held at its settled level, and the model takes it as the pole
+g_out / C_L. The same runs then gave 9.88 e- and 10.9 e- at tt (0.6 % and
+8.5 %), 9.36 e- and 17.8 e- at ss_1v70_m20c against 8.28 e- and 20.0 e-
+(13.0 % and 11.3 %), and 11.1 e- and 14.1 e- at ff_1v90_70c against
+11.3 e- and 15.1 e- (1.7 % and 6.8 %).
