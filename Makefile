@@ -2,7 +2,7 @@ CELLS := urbisk_pixel urbisk_ota urbisk_sink urbisk_bias urbisk_sample_hold urbi
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all netlists test signoff check crossings clean flow plots
+.PHONY: all netlists test signoff check crossings clean flow logic plots
 
 all: netlists
 
@@ -10,6 +10,7 @@ include mk/sequencer.mk
 include mk/layout.mk
 include mk/blocks.mk
 include mk/flow.mk
+include mk/logic.mk
 include mk/plots.mk
 
 netlists: $(NETLISTS)
