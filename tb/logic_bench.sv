@@ -17,7 +17,7 @@ module logic_bench;
     localparam real RESET_SPREAD  = 5e-3;
     localparam int  JUDGED_FRAMES = 2;
 
-    // message limits
+    // limits by count
     localparam int REPORTED_MISMATCHES = 20;
     localparam int WAIT_LIMIT          = 3 * FRAME_ROWS * ROW_CYCLES;
 
@@ -121,6 +121,7 @@ module logic_bench;
         end
     end
 
+    // mode counts only at the edge that starts row 0
     task automatic start_frame();
         after_standby = (state == WAITING);
         state         = RUNNING;
@@ -292,8 +293,6 @@ module logic_bench;
         return value == value;
     endfunction
 
-    // The first signal-mode frame after standby reads an exposure that
-    // began in standby, so it is left out.
     task automatic judge_signal_frame();
         int darker;
         int brighter;
@@ -343,6 +342,8 @@ module logic_bench;
                 if (frame_mode) begin
                     judge_reset_frame();
                 end else if (!after_standby) begin
+                    // Leave out the first signal-mode frame after standby,
+                    // since its exposure began in standby.
                     judge_signal_frame();
                 end
             end
