@@ -40,7 +40,7 @@ module logic_bench;
     // 20 MHz
     always #25 clock = ~clock;
 
-    initial $timeformat(-9, 0, " ns", 0);
+    initial $timeformat(-9, 0, "", 0);
 
     urbisk_sequencer sequencer (
         .clock      (clock),
@@ -240,7 +240,7 @@ module logic_bench;
         failures++;
         if (mismatches_reported < REPORTED_MISMATCHES) begin
             mismatches_reported++;
-            $display("mismatch at %0t, %s: %s is %s, the table gives %s",
+            $display("mismatch at %0t ns, %s: %s is %s, the table gives %s",
                      $time, place(), name, seen, expected);
         end
     endtask

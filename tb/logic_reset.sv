@@ -22,7 +22,7 @@ module logic_reset;
     // 20 MHz
     always #25 clock = ~clock;
 
-    initial $timeformat(-9, 0, " ns", 0);
+    initial $timeformat(-9, 0, "", 0);
 
     urbisk_sequencer sequencer (
         .clock      (clock),
@@ -54,7 +54,7 @@ module logic_reset;
             end
         end
         if ((count > 0) && (unknown_outputs == 0)) begin
-            $display("first unknown outputs at %0t, %s: %b", $time, moment, outputs);
+            $display("first unknown outputs at %0t ns, %s: %b", $time, moment, outputs);
         end
         unknown_outputs += count;
     endtask
