@@ -33,7 +33,7 @@ CELL_CONFIGS := $(DRAWN:%=signoff/%.toml)
 signoff-cells: netlists layouts
 	status=0; for config in $(CELL_CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-check: test sequencer-timing hold-buffer bias-filter signoff signoff-cells
+check: test sequencer-timing hold-buffer bias-filter signoff signoff-cells plots
 
 # The crossings outside the locked corners run once by hand, and their
 # results are recorded in the crossings note under doc.

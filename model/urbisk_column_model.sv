@@ -243,7 +243,7 @@ module urbisk_column_model (
     // protocol checks
     task automatic violation(input string what);
         violations = violations + 1;
-        $display("urbisk_column_model: %0t ns: %s", $realtime, what);
+        $display("urbisk_column_model: %0.3f ns: %s", $realtime, what);
     endtask
 
     always @(sel) begin
@@ -282,7 +282,9 @@ module urbisk_column_model (
 
         // M4 opens and the loop leaves the photodiode at its level plus the
         // reset noise, as the read will see it
+        // reset falls at a later edge, so look after this edge's updates
         always @(posedge rge_b[k]) begin
+            #0;
             if (loop_closed[k]) begin
                 if (!reset) violation($sformatf("rge_b[%0d] rose after reset fell", k));
                 stored_noise_e[k] = reset_noise_e[k] * standard_normal();
