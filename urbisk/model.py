@@ -297,7 +297,7 @@ def run(directory, root, frames):
         model_e = statistics[point]["noise_e"]
         transistor_e = transistor[point]["electrons"]
         errors[point] = error_pct(model_e, transistor_e)
-        lines.append(f"model_noise_{point}_e = {model_e:.6g}")
+        lines.append(f"noise_{point}_e = {model_e:.6g}")
         lines.append(f"transistor_noise_{point}_e = {transistor_e:.6g}")
         lines.append(f"noise_error_{point}_pct = {errors[point]:.6g}")
         lines.append(f"pedestal_spread_{point}_mv = {statistics[point]['pedestal_spread_mv']:.6g}")

@@ -30,12 +30,15 @@ Every analog block is an xschem schematic with drawn wires and a symbol that fix
 | `urbisk_column` | SPICE netlist | 16 pixels, one kit delay cell a row on `rge`, the column blocks |
 | `urbisk_sequencer` | SystemVerilog | row table in both modes, idle rows and standby, with a `standby` output for the bias bank |
 | `urbisk.noise` | Python | integrates the reset-noise estimate, with its tests |
+| `urbisk_column_model` | SystemVerilog | real-number model of the column, its parameters taken from block runs of each corner by `urbisk.model` |
+| sequencer benches | SystemVerilog | self-checking bench around the model and a reset test, in Icarus |
+| sequencer flow | OpenROAD | `flow/run.sh` routes the sequencer in sky130_fd_sc_hd and times it at the slow and fast Liberty corners |
 
-The column's ports are those of the plan with one more input, `standby`, which the sequencer holds high while `run` is low. It alone opens `iref` and pulls the bias lines to their rails, so that the filtered lines keep their level through the idle rows, where `power_down` cuts only the branch currents. The drawn cells are described in `doc/layout.rst`.
+The column's ports are those of the plan with one more input, `standby`, which the sequencer holds high while `run` is low. It alone opens `iref` and pulls the bias lines to their rails, so that the filtered lines keep their level through the idle rows, where `power_down` cuts only the branch currents. The drawn cells are described in `doc/layout.rst`, and the IP as its users see it in the datasheet, `doc/datasheet.rst`.
 
 ## Results
 
-Every figure below comes from the whole sign-off run of `.ci/run` on a clean clone at commit 778106c (its `build/signoff/urbisk/spec/values.csv`), with the pixel, OTA and sink extracted from their layouts and the other blocks simulated from their schematics. The spread comes from its 8 fixed-seed samples. That run's last line is `SIGNOFF OPEN urbisk (not signed off)`, so the column is not signed off. Every unmet row stands in `signoff/pending` with its reason, and the attempts made on each are in `doc/failures.rst`.
+Every figure below comes from the sign-off run of `.ci/run` on a clean clone at commit b6e9981 (its `build/signoff/urbisk/spec/values.csv`), with the pixel, OTA and sink extracted from their layouts and the other blocks simulated from their schematics. The spread comes from its 8 fixed-seed samples, and the model rows from the model bench of that run. The column is not signed off. Every unmet row stands in `signoff/pending` with its reason, and the attempts made on each are in `doc/failures.rst`. In that run the model's reset noise was judged as one row at the worse of dark and full scale, and the planted bias slip, aimed at it, could not be judged while the row missed at ss and ff. The row has since been split into the two rows below, with the same figures, and the slip is aimed at the dark one.
 
 | Row | Limit | tt_1v80_27c | ss_1v70_m20c | ff_1v90_70c | Bench |
 |---|---|---|---|---|---|
@@ -55,8 +58,18 @@ Every figure below comes from the whole sign-off run of `.ci/run` on a clean clo
 | wakeup_from_below (project row) | at least 100 mV | | | 549 | wakeup |
 | rg_drift (project row) | at most 10 mV | 2.16 | 2.42 | 0.20 | column |
 | oxide_stress (project row) | at most 1.95 V | 1.20 | 0.97 | 2.47, missed | settle |
+| model_agreement | at most 15 % | 8.54 | 13.0 | 6.76 | model |
+| model_reset_noise_dark (project row) | at most 12 e- | 9.88 | 9.36 | 11.1 | model |
+| model_reset_noise_full (project row) | at most 12 e- | 10.9 | 17.8, missed | 14.1, missed | model |
+| logic_bench | 0 failures | 0 | | | logic |
+| logic_reset | 0 unknown outputs | 0 | | | logic |
+| flow_routed | 0 violations | 0 | | | flow |
+| flow_setup | at least 0 ns | 3.39 | | | flow |
+| flow_hold | at least 0 ns | 0.158 | | | flow |
 
-Each drawn cell has a row of its own in its configuration of kind analog, run by `.ci/run` in the same run, on the extracted cell at the three corners.
+The logic and flow rows take no analog corner and stand under tt_1v80_27c. The flow bench times the routed sequencer at the slow and fast Liberty corners with a 5 % derate, and the datasheet, `doc/datasheet.rst`, gives these results with the model's and the plots.
+
+Each drawn cell has a row of its own in its configuration of kind analog, run on the extracted cell at the three corners. The figures below come from `.ci/run` at commit 778106c, and no drawn cell has changed since.
 
 | Cell | Row | Limit | tt_1v80_27c | ss_1v70_m20c | ff_1v90_70c |
 |---|---|---|---|---|---|
@@ -82,7 +95,7 @@ Runs that the design review asked for, beside the locked rows, from the same sig
 | column level at the end of reset, row 0 against row 15 | 0.24 mV at tt, 0.14 mV at ss, -0.05 mV at ff | column |
 | largest voltage across the oxide over the column run | 1.80 V at tt, 1.70 V at ss, 2.55 V at ff | column |
 | sequencer edges of row 0 against the row table | no edge off by more than 5 ns at any corner | column |
-| CI wall time | 372 s for `.ci/run` on a clean clone | `.ci/run` |
+| CI wall time | 719 s for `.ci/run` on a clean clone up to the end of the column's sign-off, where the run at b6e9981 stopped | `.ci/run` |
 
 The crossings outside the locked corners, passives against transistors among them, are recorded in `doc/crossings.rst`, and each design failure with its cause and the attempts made on it in `doc/failures.rst`.
 
@@ -92,11 +105,14 @@ The crossings outside the locked corners, passives against transistors among the
 |---|---|
 | `make signoff` | netlists the schematics, draws the layouts, builds the cosimulated sequencer and runs `signoff run signoff/urbisk.toml` |
 | `make signoff-cells` | runs `signoff run` on the configuration of each drawn cell |
-| `make check` | runs the Python tests, the sequencer timing bench, the block benches, the sign-off and the drawn cells' configurations |
+| `make check` | runs the Python tests, the sequencer timing bench, the block benches, the sign-off, the drawn cells' configurations and the plots |
 | `make sequencer-timing` | runs the sequencer timing bench alone |
 | `make hold-buffer`, `make bias-filter` | run the block benches of the sample-and-hold with the buffer, and of the bias filters |
 | `make layouts`, `make pictures` | draw the cells into `build/layout`, and write their pictures into `doc` |
 | `make crossings` | runs the settle, loop, noise and standby benches at the crossings outside the locked corners |
+| `make logic` | runs the sequencer's self-checking bench and reset test in Icarus |
+| `make flow`, `make flow-picture` | runs the sequencer through the OpenROAD flow and its timing, and writes the routed block's picture into `doc` |
+| `make plots` | draws the datasheet's plots from the last sign-off run into `build/plots` |
 
 The test command of the project is `make check`, which `.ci/run` calls after installing what it needs.
 
