@@ -182,7 +182,7 @@ Electrical characteristics
 
 Every figure below comes from one sign-off run, ``signoff run
 signoff/urbisk.toml`` as ``.ci/run`` runs it on a clean clone at commit
-b6e9981 (its ``build/signoff/urbisk/spec/values.csv`` and the run folders
+95892a6 (its ``build/signoff/urbisk/spec/values.csv`` and the run folders
 beside it). The pixel, the OTA and the sink are simulated from their
 extracted layouts, the bias bank, the sample-and-hold and the buffer from
 their schematics, and the model figures come from the model bench of that
@@ -440,29 +440,29 @@ Curves
 
    The sixteen-level transfer at ``out`` over the photocurrent level, dark
    (0) to full scale (15), and the residual from each corner's straight
-   line (column bench, b6e9981).
+   line (column bench, 95892a6).
 
 .. figure:: plot_noise_density.png
 
    Noise density of v(diode) - k v(follower) at full scale, and the largest
-   device shares of its integral at tt (noise bench, b6e9981). In the
+   device shares of its integral at tt (noise bench, 95892a6). In the
    extracted pixel ``x0`` is M1 and ``x3`` is the follower M2.
 
 .. figure:: plot_histograms.png
 
    Reset noise and reset level at ``out`` over 2000 frames of the column
    model, for the pixels at the worse of dark and full scale (model bench,
-   b6e9981).
+   95892a6).
 
 .. figure:: plot_settling.png
 
    Photodiode and gate bus through a reset that starts 0.6 V below the
-   closed-loop level at full scale (settle bench, b6e9981).
+   closed-loop level at full scale (settle bench, 95892a6).
 
 .. figure:: plot_loop_gain.png
 
    Loop gain at the gate bus by Tian's method at full scale (loop bench,
-   b6e9981).
+   95892a6).
 
 Column model
 ------------
@@ -597,7 +597,7 @@ The worst path in the clock's group, into the ``rge`` outputs with their
 
 .. figure:: urbisk_sequencer_routed.png
 
-   The routed sequencer, metal 1 to metal 5 (flow bench, b6e9981).
+   The routed sequencer, metal 1 to metal 5 (flow bench, 95892a6).
 
 Layout
 ------

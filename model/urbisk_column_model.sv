@@ -281,8 +281,8 @@ module urbisk_column_model (
         end
 
         // M4 opens and the loop leaves the photodiode at its level plus the
-        // reset noise, as the read will see it
-        // reset falls at a later edge, so look after this edge's updates
+        // reset noise, as the read will see it. Wait out the edge's other
+        // updates first, so that a reset falling at the same edge is seen.
         always @(posedge rge_b[k]) begin
             #0;
             if (loop_closed[k]) begin

@@ -38,7 +38,7 @@ The column's ports are those of the plan with one more input, `standby`, which t
 
 ## Results
 
-Every figure below comes from the sign-off run of `.ci/run` on a clean clone at commit b6e9981 (its `build/signoff/urbisk/spec/values.csv`), with the pixel, OTA and sink extracted from their layouts and the other blocks simulated from their schematics. The spread comes from its 8 fixed-seed samples, and the model rows from the model bench of that run. The column is not signed off. Every unmet row stands in `signoff/pending` with its reason, and the attempts made on each are in `doc/failures.rst`. In that run the model's reset noise was judged as one row at the worse of dark and full scale, and the planted bias slip, aimed at it, could not be judged while the row missed at ss and ff. The row has since been split into the two rows below, with the same figures, and the slip is aimed at the dark one.
+Every figure below comes from the sign-off run of `.ci/run` on a clean clone at commit 95892a6 (its `build/signoff/urbisk/spec/values.csv`), with the pixel, OTA and sink extracted from their layouts and the other blocks simulated from their schematics. The spread comes from its 8 fixed-seed samples, and the model rows from the model bench of that run, so they are model figures. That run's verdict on the column is `SIGNOFF OPEN urbisk (not signed off)`, with the three planted faults caught, so the column is not signed off. Every unmet row stands in `signoff/pending` with its reason, and the attempts made on each are in `doc/failures.rst`.
 
 | Row | Limit | tt_1v80_27c | ss_1v70_m20c | ff_1v90_70c | Bench |
 |---|---|---|---|---|---|
@@ -69,7 +69,7 @@ Every figure below comes from the sign-off run of `.ci/run` on a clean clone at 
 
 The logic and flow rows take no analog corner and stand under tt_1v80_27c. The flow bench times the routed sequencer at the slow and fast Liberty corners with a 5 % derate, and the datasheet, `doc/datasheet.rst`, gives these results with the model's and the plots.
 
-Each drawn cell has a row of its own in its configuration of kind analog, run on the extracted cell at the three corners. The figures below come from `.ci/run` at commit 778106c, and no drawn cell has changed since.
+Each drawn cell has a row of its own in its configuration of kind analog, run on the extracted cell at the three corners. The figures below come from the same run at 95892a6, whose last three lines are `SIGNOFF PASS` for `urbisk_ota`, `urbisk_pixel` and `urbisk_sink`.
 
 | Cell | Row | Limit | tt_1v80_27c | ss_1v70_m20c | ff_1v90_70c |
 |---|---|---|---|---|---|
@@ -95,7 +95,7 @@ Runs that the design review asked for, beside the locked rows, from the same sig
 | column level at the end of reset, row 0 against row 15 | 0.24 mV at tt, 0.14 mV at ss, -0.05 mV at ff | column |
 | largest voltage across the oxide over the column run | 1.80 V at tt, 1.70 V at ss, 2.55 V at ff | column |
 | sequencer edges of row 0 against the row table | no edge off by more than 5 ns at any corner | column |
-| CI wall time | 719 s for `.ci/run` on a clean clone up to the end of the column's sign-off, where the run at b6e9981 stopped | `.ci/run` |
+| CI wall time | 691 s for `.ci/run` on a clean clone | `.ci/run` |
 
 The crossings outside the locked corners, passives against transistors among them, are recorded in `doc/crossings.rst`, and each design failure with its cause and the attempts made on it in `doc/failures.rst`.
 
