@@ -213,11 +213,7 @@ module logic_bench;
                     sel_expected[row]   = between(cycle, SELECT_FIRST, SELECT_LAST);
                     rge_b_expected[row] = !loop_closed(frame_mode, cycle);
                 end else if ((row == FRAME_ROWS - 1) && (ROW_CYCLES - cycle <= WAIT_CYCLES)) begin
-                    // The sequencer takes the last 80 cycles of every frame
-                    // as the wait before row 0, with power_down low as in
-                    // the wait after standby. The row table shows power-down
-                    // through every idle row, so this is the one place where
-                    // the bench follows the sequencer and not the table.
+                    // the wake before row 0, last 80 cycles of every frame
                     power_down_expected = 1'b0;
                 end
             end
@@ -416,8 +412,17 @@ module logic_bench;
         wait_for(8, 3, 50);
         mode = 1'b0;
 
-        // frame 9 in signal mode, into its idle rows
-        wait_for(9, 20, 0);
+        // Mode rises two cycles before the edge that starts frame 10, inside
+        // the synchroniser's latency, so frame 10 still runs in signal mode.
+        // It falls three cycles before frame 11 starts, which is just in
+        // time, so frame 11 runs in signal mode too.
+        wait_for(9, FRAME_ROWS - 1, ROW_CYCLES - 2);
+        mode = 1'b1;
+        wait_for(10, FRAME_ROWS - 1, ROW_CYCLES - 3);
+        mode = 1'b0;
+
+        // frame 11 in signal mode, into its idle rows
+        wait_for(11, 20, 0);
         end_test();
     end
 

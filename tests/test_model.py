@@ -145,3 +145,66 @@ def test_histogram_counts_every_value(tmp_path):
     assert sum(counts) == len(values)
     assert len(counts) == model.HISTOGRAM_BINS
     assert math.isclose(centres[0], -centres[-1])
+
+
+def block_figures():
+    # distinct values, so that a swapped name or a factor shows
+    return {
+        "level_dark_v": 1.071, "level_full_v": 1.052, "gms_dark_s": 3.9e-12, "gms_full_s": 7.7e-10,
+        "follower_gain_full": 0.83, "column_full_v": 0.451, "c_f_full_f": 3.1e-16, "c_rg_full_f": 4.3e-15,
+        "c_load_full_f": 7.2e-14, "c_hold_full_f": 1.02e-12, "gm_full_s": 3.3e-05, "g_out_dark_s": 1.1e-08,
+        "g_out_full_s": 1.7e-08, "gm1_dark_s": 2.9e-12, "gm1_full_s": 5.5e-10, "s_i_dark": 2.3e-32,
+        "s_i_full": 6.1e-30, "rg_step_full_v": 0.78, "buffer_gain_full": 0.91, "out_full_v": 1.21,
+        "hold_full_v": 0.452,
+    }
+
+
+def write_density(path, white, flicker):
+    frequency = numpy.logspace(0, 7, 71)
+    density = numpy.sqrt(white + flicker / frequency)
+    lines = ["frequency density"] + [f"{f:.9e} {d:.9e}" for f, d in zip(frequency, density)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def known_parameters(tmp_path, figures=None):
+    write_density(tmp_path / "ota_full.txt", 4e-16, 2e-13)
+    write_density(tmp_path / "follower_full.txt", 9e-16, 5e-13)
+    transistor = {"full": {"femtofarads": 15.6, "cgs2_femtofarads": 4.9}}
+    return model.model_parameters(figures or block_figures(), transistor, tmp_path, 300.15)
+
+
+def test_parameters_take_each_block_figure_at_its_own_scale(tmp_path):
+    parameters = known_parameters(tmp_path)
+    thermal_voltage = model.BOLTZMANN * 300.15 / model.CHARGE
+    assert parameters["c_f_f"] == pytest.approx(3.1e-16)
+    assert parameters["c_rg_f"] == pytest.approx(4.3e-15)
+    assert parameters["c_sum_f"] == pytest.approx(15.6e-15)
+    assert parameters["c_gs2_f"] == pytest.approx(4.9e-15)
+    assert parameters["gm_s"] == pytest.approx(3.3e-05)
+    assert parameters["current_dark_a"] == pytest.approx(3.9e-12 * thermal_voltage)
+    assert parameters["current_full_a"] == pytest.approx(7.7e-10 * thermal_voltage)
+    assert parameters["slope_factor"] == pytest.approx(7.7e-10 / 5.5e-10)
+    assert parameters["follower_offset_v"] == pytest.approx(0.451 - 0.83 * 1.052)
+    assert parameters["buffer_offset_v"] == pytest.approx(1.21 - 0.91 * 0.452)
+    assert parameters["ota_white_v2"] == pytest.approx(4e-16, rel=1e-3)
+    assert parameters["follower_flicker_v2"] == pytest.approx(5e-13, rel=1e-3)
+
+
+def test_parameters_keep_the_sign_of_the_step(tmp_path):
+    figures = block_figures()
+    assert known_parameters(tmp_path, figures)["rg_step_v"] == pytest.approx(0.78)
+    figures["rg_step_full_v"] = -0.78
+    assert known_parameters(tmp_path, figures)["rg_step_v"] == pytest.approx(-0.78)
+
+
+def test_parameters_follow_a_doubled_coupling(tmp_path):
+    figures = block_figures()
+    figures["c_f_full_f"] = 6.2e-16
+    assert known_parameters(tmp_path, figures)["c_f_f"] == pytest.approx(6.2e-16)
+
+
+def test_parameters_need_every_block_figure(tmp_path):
+    figures = block_figures()
+    del figures["c_f_full_f"]
+    with pytest.raises(model.ModelError):
+        known_parameters(tmp_path, figures)
