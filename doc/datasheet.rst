@@ -543,9 +543,7 @@ At tt the model gives 9.88 e- at dark and 10.9 e- at full scale against
 9.94 e- and 11.9 e- from the transistors, at ss 9.36 e- and 17.8 e- against
 8.28 e- and 20.0 e-, and at ff 11.1 e- and 14.1 e- against 11.3 e- and
 15.1 e-, which is 8.5 %, 13.0 % and 6.8 % at the worse point of each corner
-against the 15 % allowed. On a copy of the design whose bias copy was drawn
-at a quarter of its width (``signoff sim`` of the model bench at tt), the
-transistors gave 26.0 e- and 45.9 e-, and the model 24.9 e- and 41.6 e-.
+against the 15 % allowed.
 The model's run of 2000 frames takes about 100 s of Icarus.
 
 Sequencer

@@ -15,8 +15,7 @@ export PLACE_DENSITY    = 0.60
 
 # Repair at both corners, not at the platform's typical one. The fast
 # corner is the cold one, since at 1.95 V the cells are faster at -40 C
-# than at 100 C. In the make flow run of 2026-12-23 its hold slack was
-# 14 ps less.
+# than at 100 C.
 export CORNERS         = slow fast
 export SLOW_LIB_FILES  = $(liberty_folder)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES  = $(liberty_folder)/sky130_fd_sc_hd__ff_n40C_1v95.lib
