@@ -2,7 +2,7 @@ CELLS := urbisk_pixel urbisk_ota urbisk_sink urbisk_bias urbisk_sample_hold urbi
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all netlists test signoff check crossings clean flow logic plots
+.PHONY: all netlists test signoff check crossings spread-sensitivity clean flow logic plots
 
 all: netlists
 
@@ -42,6 +42,12 @@ CROSSING_CORNERS := ff_1v70_70c,tt_1v70_m20c,ss_1v70_70c,ss_1v70_m20c_passives_l
 crossings: netlists layouts
 	rm -rf build/crossings
 	-signoff sim -j 4 signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --out build/crossings
+
+# Each of seven pixels has one device moved by its mismatch sigma, on the
+# schematic at tt. The result is recorded in the design review table.
+spread-sensitivity: netlists cosim
+	rm -rf build/spread_sensitivity
+	signoff sim signoff/sensitivity.toml spread_sensitivity --corner tt_1v80_27c --schematic --out build/spread_sensitivity
 
 clean:
 	rm -rf build
