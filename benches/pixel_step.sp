@@ -3,9 +3,12 @@ pixel_step: the reset-gate step of one pixel and its coupling into the photodiod
 .include build/netlists/urbisk_pixel.spice
 .param vdd=1.8
 .option gmin=1e-18
-* A 1e15 ohm shunt on every node holds the floating plate between the two
-* halves of C_s at DC. Without it the operating point is singular.
-.option rshunt=1e15
+
+* Shunt the two nodes that have no DC path, the plate between the two halves
+* of C_s and the unselected follower. Without them the operating point is
+* singular.
+rstep_plate xpixel.step_plate 0 1e15
+rfollower xpixel.follower 0 1e15
 
 vvdd vdd 0 {vdd}
 vcolumn column 0 0.45
@@ -22,14 +25,17 @@ cphotodiode diode 0 10f
 xpixel vdd 0 diode rg sel rge_b column gate_bus rge urbisk_pixel
 
 .control
-save v(rg) v(diode)
+save v(rg) v(diode) v(vdd)
 tran 10p 20n
 meas tran rg_before find v(rg) at=10.95n
 meas tran rg_after find v(rg) at=16n
 meas tran diode_before find v(diode) at=10.95n
 meas tran diode_after find v(diode) at=16n
+meas tran supply find v(vdd) at=16n
 let rg_step = rg_before - rg_after
 let coupling = 100*(diode_before - diode_after)/rg_step
+echo "supply_v = $&supply"
+echo "rg_before_v = $&rg_before"
 echo "rg_step_v = $&rg_step"
 echo "coupling_pct = $&coupling"
 .endc
