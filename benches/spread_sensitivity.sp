@@ -7,6 +7,26 @@ spread sensitivity: one reset-mode frame with one pixel device moved by its mism
 
 .include reset_frame.spice
 
+* The schematic pixel has no C_f, since the drawn coupling has no kit
+* device, so each pixel gets the extracted metal part here. M1's overlap
+* supplies the rest.
+ccoupling0 xcolumn.xarray.rg0 diode0 0.16f
+ccoupling1 xcolumn.xarray.rg1 diode1 0.16f
+ccoupling2 xcolumn.xarray.rg2 diode2 0.16f
+ccoupling3 xcolumn.xarray.rg3 diode3 0.16f
+ccoupling4 xcolumn.xarray.rg4 diode4 0.16f
+ccoupling5 xcolumn.xarray.rg5 diode5 0.16f
+ccoupling6 xcolumn.xarray.rg6 diode6 0.16f
+ccoupling7 xcolumn.xarray.rg7 diode7 0.16f
+ccoupling8 xcolumn.xarray.rg8 diode8 0.16f
+ccoupling9 xcolumn.xarray.rg9 diode9 0.16f
+ccoupling10 xcolumn.xarray.rg10 diode10 0.16f
+ccoupling11 xcolumn.xarray.rg11 diode11 0.16f
+ccoupling12 xcolumn.xarray.rg12 diode12 0.16f
+ccoupling13 xcolumn.xarray.rg13 diode13 0.16f
+ccoupling14 xcolumn.xarray.rg14 diode14 0.16f
+ccoupling15 xcolumn.xarray.rg15 diode15 0.16f
+
 .control
 save v(out) v(strobe)
 
@@ -14,16 +34,19 @@ save v(out) v(strobe)
 * at the pixel's drawn sizes. Devices are reached by their schematic names,
 * so this deck runs on the schematic only.
 let sigma_m1 = 5.456e-3/sqrt(0.42*0.5)
-let sigma_m2 = 5.456e-3/sqrt(2*0.5)
+let sigma_m2 = 5.456e-3/sqrt(3*0.5)
 let sigma_m3 = 3.356e-3/sqrt(0.84*0.15)
 let sigma_m4 = 10.89e-3/sqrt(0.42*0.35)
-let sigma_cs = 4.7e-3/sqrt(1.44*1.44)
+let sigma_cs = 4.7e-3/sqrt(1.3*1.3)
+* wiring has no mismatch in the kit, so C_f moves by 1 %
+let sigma_cf = 0.01
 set m1 = m.xcolumn.xarray.xpixel1.xm1.msky130_fd_pr__nfet_01v8_lvt
 set m2 = m.xcolumn.xarray.xpixel2.xm2.msky130_fd_pr__nfet_01v8_lvt
 set m3 = m.xcolumn.xarray.xpixel3.xm3.msky130_fd_pr__nfet_01v8
 set m4 = m.xcolumn.xarray.xpixel4.xm4.msky130_fd_pr__pfet_01v8_lvt
 set cs_a = c.xcolumn.xarray.xpixel5.xcs_a.c1
 set cs_b = c.xcolumn.xarray.xpixel6.xcs_b.c1
+set cf = ccoupling7
 alter $m1 delvto = $&sigma_m1
 alter $m2 delvto = $&sigma_m2
 alter $m3 delvto = $&sigma_m3
@@ -34,6 +57,8 @@ let value = @{$cs_a}[capacitance]*(1 + sigma_cs)
 alter $cs_a capacitance = $&value
 let value = @{$cs_b}[capacitance]*(1 + sigma_cs)
 alter $cs_b capacitance = $&value
+let value = @{$cf}[capacitance]*(1 + sigma_cf)
+alter $cf capacitance = $&value
 
 tran 10n 86u 0 20n
 let level = vector(16)
@@ -45,15 +70,16 @@ while j < 16
   let j = j + 1
 end
 
-* pixels 0 and 7 to 15 keep their nominal devices
-let reference = (level[0] + level[7] + level[8] + level[9] + level[10] + level[11] + level[12] + level[13] + level[14] + level[15])/10
-let nominal_range_mv = 1000*(vecmax(level[7,15]) - vecmin(level[7,15]))
+* pixels 0 and 8 to 15 keep their nominal devices
+let reference = (level[0] + level[8] + level[9] + level[10] + level[11] + level[12] + level[13] + level[14] + level[15])/9
+let nominal_range_mv = 1000*(vecmax(level[8,15]) - vecmin(level[8,15]))
 let m1_mv = 1000*(level[1] - reference)
 let m2_mv = 1000*(level[2] - reference)
 let m3_mv = 1000*(level[3] - reference)
 let m4_mv = 1000*(level[4] - reference)
 let cs_a_mv = 1000*(level[5] - reference)
 let cs_b_mv = 1000*(level[6] - reference)
+let cf_mv = 1000*(level[7] - reference)
 let predicted_mv = sqrt(m1_mv^2 + m2_mv^2 + m3_mv^2 + m4_mv^2 + cs_a_mv^2 + cs_b_mv^2)
 echo "nominal_range_mv = $&nominal_range_mv"
 echo "sigma_m1_mv = $&m1_mv"
@@ -62,6 +88,7 @@ echo "sigma_m3_mv = $&m3_mv"
 echo "sigma_m4_mv = $&m4_mv"
 echo "sigma_cs_a_mv = $&cs_a_mv"
 echo "sigma_cs_b_mv = $&cs_b_mv"
+echo "percent_cf_mv = $&cf_mv"
 echo "predicted_sigma_mv = $&predicted_mv"
 .endc
 .end
