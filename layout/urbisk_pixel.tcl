@@ -5,8 +5,8 @@ box 0 0 0 0
 # sizes
 # M2 grows to the left from its gate contact, so a width of 4 um needs no other change.
 set follower_width 3
-set coupling_side 0.5
-set step_side 1.3
+set coupling_side 0.8
+set step_side 1.0
 
 proc rect {layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
@@ -109,8 +109,9 @@ set middle 5.685
 set margin 0.3
 set plate_left [expr {$middle - $coupling_side / 2}]
 set plate_right [expr {$middle + $coupling_side / 2}]
-set plate_lower [expr {3.77 - $coupling_side / 2}]
-set plate_upper [expr {3.77 + $coupling_side / 2}]
+# The landing grows upward from a fixed lower edge, which keeps it clear of the vdd plate.
+set plate_lower 3.52
+set plate_upper [expr {$plate_lower + $coupling_side}]
 rect mcon 5.60 3.685 5.77 3.855
 rect metal1 5.525 3.61 5.845 3.93
 rect via1 5.555 3.64 5.815 3.90

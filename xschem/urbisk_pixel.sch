@@ -11,12 +11,12 @@ T {about 20 mv lower reset level than w=2, 1 e- more noise} 460 -40 0 0 0.25 0.2
 T {l=0.5 against vt spread} 460 -20 0 0 0.25 0.25 {}
 T {m3 row select, w=0.84 for 0.1 mv drop at 1.5 ua} 460 100 0 0 0.25 0.25 {}
 T {m4 reset-gate switch, pmos passes the high rg that m1 needs} 60 -260 0 0 0.25 0.25 {}
-T {cf, drawn rg plate over the diode landing, about 0.16 ff} 140 130 0 0 0.25 0.25 {}
-T {0.3 ff with the overlap of m1, 2 % of the diode node} 140 150 0 0 0.25 0.25 {}
+T {cf, drawn rg plate over the diode landing} 140 130 0 0 0.25 0.25 {}
+T {with the overlap of m1, 2.6 % to 2.9 % of the diode node} 140 150 0 0 0.25 0.25 {}
 T {No capacitor stands for cf here, since lvs refuses an ideal one,} 140 180 0 0 0.25 0.25 {}
 T {so only the extracted layout carries it.} 140 200 0 0 0.25 0.25 {}
-T {cs, two 1.3 um mim caps in series, step_side in the layout} 60 270 0 0 0.25 0.25 {}
-T {for a 0.75 v rg step at ff, 1.9 v} 60 290 0 0 0.25 0.25 {}
+T {cs, two 1 um mim caps in series, step_side in the layout} 60 270 0 0 0.25 0.25 {}
+T {for a 0.55 v rg step at ff, 1.9 v} 60 290 0 0 0.25 0.25 {}
 T {Give step_plate its own shunt in benches,} 60 320 0 0 0.25 0.25 {}
 T {since it has no dc path.} 60 340 0 0 0.25 0.25 {}
 C {devices/iopin.sym} 140 -200 0 1 {name=p1 lab=vdd}
@@ -114,6 +114,6 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 420 120 0 1 {name=l6 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 20 200 0 0 {name=Cs_b model=cap_mim_m3_1 W=1.3 L=1.3 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 20 290 2 0 {name=Cs_a model=cap_mim_m3_1 W=1.3 L=1.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 20 200 0 0 {name=Cs_b model=cap_mim_m3_1 W=1.0 L=1.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 20 290 2 0 {name=Cs_a model=cap_mim_m3_1 W=1.0 L=1.0 MF=1 spiceprefix=X}
 C {devices/lab_wire.sym} 20 245 0 0 {name=l7 lab=step_plate}
