@@ -10,22 +10,22 @@ spread sensitivity: one reset-mode frame with one pixel device moved by its mism
 * The schematic pixel has no C_f, since the drawn coupling has no kit
 * device, so each pixel gets the extracted metal part here. M1's overlap
 * supplies the rest.
-ccoupling0 xcolumn.xarray.rg0 diode0 0.27f
-ccoupling1 xcolumn.xarray.rg1 diode1 0.27f
-ccoupling2 xcolumn.xarray.rg2 diode2 0.27f
-ccoupling3 xcolumn.xarray.rg3 diode3 0.27f
-ccoupling4 xcolumn.xarray.rg4 diode4 0.27f
-ccoupling5 xcolumn.xarray.rg5 diode5 0.27f
-ccoupling6 xcolumn.xarray.rg6 diode6 0.27f
-ccoupling7 xcolumn.xarray.rg7 diode7 0.27f
-ccoupling8 xcolumn.xarray.rg8 diode8 0.27f
-ccoupling9 xcolumn.xarray.rg9 diode9 0.27f
-ccoupling10 xcolumn.xarray.rg10 diode10 0.27f
-ccoupling11 xcolumn.xarray.rg11 diode11 0.27f
-ccoupling12 xcolumn.xarray.rg12 diode12 0.27f
-ccoupling13 xcolumn.xarray.rg13 diode13 0.27f
-ccoupling14 xcolumn.xarray.rg14 diode14 0.27f
-ccoupling15 xcolumn.xarray.rg15 diode15 0.27f
+ccoupling0 xcolumn.xarray.rg0 diode0 0.235f
+ccoupling1 xcolumn.xarray.rg1 diode1 0.235f
+ccoupling2 xcolumn.xarray.rg2 diode2 0.235f
+ccoupling3 xcolumn.xarray.rg3 diode3 0.235f
+ccoupling4 xcolumn.xarray.rg4 diode4 0.235f
+ccoupling5 xcolumn.xarray.rg5 diode5 0.235f
+ccoupling6 xcolumn.xarray.rg6 diode6 0.235f
+ccoupling7 xcolumn.xarray.rg7 diode7 0.235f
+ccoupling8 xcolumn.xarray.rg8 diode8 0.235f
+ccoupling9 xcolumn.xarray.rg9 diode9 0.235f
+ccoupling10 xcolumn.xarray.rg10 diode10 0.235f
+ccoupling11 xcolumn.xarray.rg11 diode11 0.235f
+ccoupling12 xcolumn.xarray.rg12 diode12 0.235f
+ccoupling13 xcolumn.xarray.rg13 diode13 0.235f
+ccoupling14 xcolumn.xarray.rg14 diode14 0.235f
+ccoupling15 xcolumn.xarray.rg15 diode15 0.235f
 
 .control
 save v(out) v(strobe)
