@@ -1,4 +1,4 @@
-model blocks: the column model's parameters at the settled end-of-reset point, dark and full scale
+model blocks: the column model's parameters at the end-of-reset point, dark and full scale
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include column_cells.spice
 .param vdd=1.8
@@ -6,6 +6,13 @@ model blocks: the column model's parameters at the settled end-of-reset point, d
 .option gmin=1e-18
 
 .include column_setup.spice
+
+* The photocurrents of the noise bench's end-of-reset points, at which M1
+* carries its current at the end of reset. The model bench sets them from
+* that bench's run of the same corner.
+.param end_photocurrent_dark=0 end_photocurrent_full={full_scale}
+.csparam end_photocurrent_dark={end_photocurrent_dark}
+.csparam end_photocurrent_full={end_photocurrent_full}
 
 * row 0 in reset, the other rows unselected with their reset gates open and stepped
 * At 200 ns M4 opens and rge steps rg, and reset falls 50 ns later, as at the end of a reset.
@@ -23,6 +30,23 @@ xcolumn vdd 0 vref iref power_down standby reset sample
 + rge0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + diode0 diode1 diode2 diode3 diode4 diode5 diode6 diode7 diode8 diode9 diode10 diode11 diode12 diode13 diode14 diode15
 + out urbisk_column
+
+* The reset gates of rows 1 to 15 are held by leakage alone while M4 is open.
+rshunt_rg1 xcolumn.xarray.rg1 0 1e15
+rshunt_rg2 xcolumn.xarray.rg2 0 1e15
+rshunt_rg3 xcolumn.xarray.rg3 0 1e15
+rshunt_rg4 xcolumn.xarray.rg4 0 1e15
+rshunt_rg5 xcolumn.xarray.rg5 0 1e15
+rshunt_rg6 xcolumn.xarray.rg6 0 1e15
+rshunt_rg7 xcolumn.xarray.rg7 0 1e15
+rshunt_rg8 xcolumn.xarray.rg8 0 1e15
+rshunt_rg9 xcolumn.xarray.rg9 0 1e15
+rshunt_rg10 xcolumn.xarray.rg10 0 1e15
+rshunt_rg11 xcolumn.xarray.rg11 0 1e15
+rshunt_rg12 xcolumn.xarray.rg12 0 1e15
+rshunt_rg13 xcolumn.xarray.rg13 0 1e15
+rshunt_rg14 xcolumn.xarray.rg14 0 1e15
+rshunt_rg15 xcolumn.xarray.rg15 0 1e15
 
 * holders, open at 1e18 ohm or closed at 1 mohm, each at its node's settled level
 .param open=1e18
@@ -58,7 +82,7 @@ set white = 100k
 * past the hold node's settling through the open switch
 set hold = 1meg
 set point = dark
-foreach current 0 $&full_scale
+foreach current $&end_photocurrent_dark $&end_photocurrent_full
   alterparam iph0 = $current
 
 * settled loop, every holder open

@@ -66,6 +66,21 @@ def assemble(deck, header, netlist, root, kit):
     return "\n".join([lines[0]] + includes + body) + "\n"
 
 
+def end_of_reset_parameters(figures, source):
+    # the noise bench's end-of-reset photocurrents, in place of the deck's own
+    dark = figure(figures, "photocurrent_dark_pa", source) * 1e-12
+    full = figure(figures, "photocurrent_full_pa", source) * 1e-12
+    return f".param end_photocurrent_dark={dark:.9e} end_photocurrent_full={full:.9e}"
+
+
+def with_parameters(text, line):
+    # a later .param wins, so the line goes just before .end
+    lines = text.rstrip("\n").splitlines()
+    if not lines or lines[-1].strip().lower() != ".end":
+        raise ModelError("the deck does not end with .end")
+    return "\n".join(lines[:-1] + [line, lines[-1]]) + "\n"
+
+
 def check_log(path):
     text = Path(path).read_text(errors="replace")
     for line in text.splitlines():
@@ -255,10 +270,14 @@ def run(directory, root, frames):
     directory.mkdir(parents=True, exist_ok=True)
     (directory / ".spiceinit").write_text("set num_threads=1\n")
 
+    # the block runs take the noise run's end-of-reset point, so the noise deck runs first
     logs = {}
     for name, deck in DECKS.items():
         deck_path = directory / f"{name}.sp"
-        deck_path.write_text(assemble(root / deck, header, netlist, root, kit))
+        text = assemble(root / deck, header, netlist, root, kit)
+        if name == "blocks":
+            text = with_parameters(text, end_of_reset_parameters(read_figures(logs["noise"], "noise run"), "noise run"))
+        deck_path.write_text(text)
         logs[name] = run_ngspice(deck_path, directory / f"{name}.log")
 
     try:
