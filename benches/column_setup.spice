@@ -3,40 +3,22 @@
 * follower source while its row is unselected, and the hold node. Without
 * them the cold slow operating point falls back to a transient one. The
 * photodiodes and reset gates get none, since 1e15 ohm there draws about 100
-* times the dark current at -20 C. The step plate is net1 in the pixel's
-* netlists until it is labelled step_plate, so both names are shunted, and
-* the name that the pixel lacks is a node of its own.
-rshunt_plate0 xcolumn.xarray.xpixel0.net1 0 1e15
+* times the dark current at -20 C.
 rshunt_step_plate0 xcolumn.xarray.xpixel0.step_plate 0 1e15
-rshunt_plate1 xcolumn.xarray.xpixel1.net1 0 1e15
 rshunt_step_plate1 xcolumn.xarray.xpixel1.step_plate 0 1e15
-rshunt_plate2 xcolumn.xarray.xpixel2.net1 0 1e15
 rshunt_step_plate2 xcolumn.xarray.xpixel2.step_plate 0 1e15
-rshunt_plate3 xcolumn.xarray.xpixel3.net1 0 1e15
 rshunt_step_plate3 xcolumn.xarray.xpixel3.step_plate 0 1e15
-rshunt_plate4 xcolumn.xarray.xpixel4.net1 0 1e15
 rshunt_step_plate4 xcolumn.xarray.xpixel4.step_plate 0 1e15
-rshunt_plate5 xcolumn.xarray.xpixel5.net1 0 1e15
 rshunt_step_plate5 xcolumn.xarray.xpixel5.step_plate 0 1e15
-rshunt_plate6 xcolumn.xarray.xpixel6.net1 0 1e15
 rshunt_step_plate6 xcolumn.xarray.xpixel6.step_plate 0 1e15
-rshunt_plate7 xcolumn.xarray.xpixel7.net1 0 1e15
 rshunt_step_plate7 xcolumn.xarray.xpixel7.step_plate 0 1e15
-rshunt_plate8 xcolumn.xarray.xpixel8.net1 0 1e15
 rshunt_step_plate8 xcolumn.xarray.xpixel8.step_plate 0 1e15
-rshunt_plate9 xcolumn.xarray.xpixel9.net1 0 1e15
 rshunt_step_plate9 xcolumn.xarray.xpixel9.step_plate 0 1e15
-rshunt_plate10 xcolumn.xarray.xpixel10.net1 0 1e15
 rshunt_step_plate10 xcolumn.xarray.xpixel10.step_plate 0 1e15
-rshunt_plate11 xcolumn.xarray.xpixel11.net1 0 1e15
 rshunt_step_plate11 xcolumn.xarray.xpixel11.step_plate 0 1e15
-rshunt_plate12 xcolumn.xarray.xpixel12.net1 0 1e15
 rshunt_step_plate12 xcolumn.xarray.xpixel12.step_plate 0 1e15
-rshunt_plate13 xcolumn.xarray.xpixel13.net1 0 1e15
 rshunt_step_plate13 xcolumn.xarray.xpixel13.step_plate 0 1e15
-rshunt_plate14 xcolumn.xarray.xpixel14.net1 0 1e15
 rshunt_step_plate14 xcolumn.xarray.xpixel14.step_plate 0 1e15
-rshunt_plate15 xcolumn.xarray.xpixel15.net1 0 1e15
 rshunt_step_plate15 xcolumn.xarray.xpixel15.step_plate 0 1e15
 rshunt_follower0 xcolumn.xarray.xpixel0.follower 0 1e15
 rshunt_follower1 xcolumn.xarray.xpixel1.follower 0 1e15
