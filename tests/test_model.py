@@ -208,3 +208,28 @@ def test_parameters_need_every_block_figure(tmp_path):
     del figures["c_f_full_f"]
     with pytest.raises(model.ModelError):
         known_parameters(tmp_path, figures)
+
+
+@pytest.mark.parametrize("dark, full", [(9.0, 14.0), (14.0, 9.0)])
+def test_worst_point_is_the_noisier_transistor_point(dark, full):
+    statistics = {"dark": {"pedestal_spread_mv": 0.2}, "full": {"pedestal_spread_mv": 0.5}}
+    transistor = {"dark": {"electrons": dark}, "full": {"electrons": full}}
+    errors = {"dark": 3.0, "full": 7.0}
+    worst, _, _ = model.worst_figures(statistics, transistor, errors)
+    assert worst == ("full" if full > dark else "dark")
+
+
+@pytest.mark.parametrize("dark, full", [(0.2, 0.5), (0.5, 0.2)])
+def test_pedestal_spread_is_the_worse_point(dark, full):
+    statistics = {"dark": {"pedestal_spread_mv": dark}, "full": {"pedestal_spread_mv": full}}
+    transistor = {"dark": {"electrons": 9.0}, "full": {"electrons": 14.0}}
+    _, spread, _ = model.worst_figures(statistics, transistor, {"dark": 1.0, "full": 2.0})
+    assert spread == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("dark, full", [(3.0, 7.0), (7.0, 3.0)])
+def test_error_is_the_worse_point(dark, full):
+    statistics = {"dark": {"pedestal_spread_mv": 0.2}, "full": {"pedestal_spread_mv": 0.5}}
+    transistor = {"dark": {"electrons": 9.0}, "full": {"electrons": 14.0}}
+    _, _, error = model.worst_figures(statistics, transistor, {"dark": dark, "full": full})
+    assert error == pytest.approx(7.0)

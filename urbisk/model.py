@@ -252,6 +252,13 @@ def error_pct(model, transistor):
     return 100.0 * abs(model - transistor) / transistor
 
 
+def worst_figures(statistics, transistor, errors):
+    # the point where the transistors are noisiest, and the worse spread and error of the two
+    worst = max(POINTS, key=lambda point: transistor[point]["electrons"])
+    pedestal_spread = max(statistics[point]["pedestal_spread_mv"] for point in POINTS)
+    return worst, pedestal_spread, max(errors[point] for point in POINTS)
+
+
 def write_histogram(path, values, name):
     limit = float(numpy.max(numpy.abs(values)))
     if limit <= 0.0:
@@ -325,10 +332,10 @@ def run(directory, root, frames):
         lines.append(f"pedestal_{point}_mv = {pedestal:.6g}")
     lines.append(f"photodiode_step_model_mv = {1000.0 * parameters['c_f_f'] / parameters['c_sum_f'] * parameters['rg_step_v']:.6g}")
     lines.append(f"photodiode_step_transistor_mv = {1000.0 * figure(blocks, 'photodiode_step_full_v', 'model blocks run'):.6g}")
-    worst = max(POINTS, key=lambda point: transistor[point]["electrons"])
+    worst, pedestal_spread, error = worst_figures(statistics, transistor, errors)
     lines.append(f"noise_e = {statistics[worst]['noise_e']:.6g}")
-    lines.append(f"pedestal_spread_mv = {max(item['pedestal_spread_mv'] for item in statistics.values()):.6g}")
-    lines.append(f"noise_error_pct = {max(errors.values()):.6g}")
+    lines.append(f"pedestal_spread_mv = {pedestal_spread:.6g}")
+    lines.append(f"noise_error_pct = {error:.6g}")
     write_histogram(directory / "noise_histogram.csv", statistics[worst]["noise_values"], "noise_e")
     write_histogram(directory / "pedestal_histogram.csv", statistics[worst]["pedestal_values_mv"], "pedestal_mv")
     return lines
