@@ -58,197 +58,283 @@ proc pin {name layer x1 y1 x2 y2 index} {
 
 set small {l 0.15 nf 1 guard 0 topc 1 botc 0 full_metal 1}
 
-# Split the folding sinks into two facing rows of w=3.2 l=4 fingers that read
-# A B B A A A A B and B A A A A B B A, A on f1 and B on f2, so that both nets
-# share one centroid at their 5 to 3 ratio.
-set fold {w 3.2 l 4 guard 0 topc 1 botc 0 full_metal 1}
-device Mfold_low   nfet_01v8 24.0 3.2 [concat $fold nf 8]
-device Mfold_high  nfet_01v8 24.0 7.6 [concat $fold nf 8] v
-device Mdummy_fold_1 nfet_01v8  3.695 3.2 [concat $fold nf 1]
-device Mdummy_fold_2 nfet_01v8 44.305 3.2 [concat $fold nf 1]
-device Mdummy_fold_3 nfet_01v8  3.695 7.6 [concat $fold nf 1] v
-device Mdummy_fold_4 nfet_01v8 44.305 7.6 [concat $fold nf 1] v
+# sizes that may still move by a few percent
+set crate_side 15
+set load_side 3
+set feed_extra {w 0.55 l 20}
+set boost_ref_w 8
+set boost_col_w 2
+
+# Split each folding device into two w=1 l=14 fingers in two columns that
+# read A B, D D, B A from the bottom between dummy rows, A fold_1 on f1, B
+# fold_2 on f2 and D the diode, so that all three share one centroid.
+set fold {w 1 l 14 nf 1 guard 0 topc 1 botc 0 full_metal 1}
+set fold_rows {
+    {Mdummy_fold_1 Mdummy_fold_2}
+    {Mfold_1_a Mfold_2_a}
+    {Mfold_diode_a Mfold_diode_b}
+    {Mfold_2_b Mfold_1_b}
+    {Mdummy_fold_3 Mdummy_fold_4}
+}
+set y 1.8
+foreach row $fold_rows {
+    device [lindex $row 0] nfet_01v8 8.6 $y $fold
+    device [lindex $row 1] nfet_01v8 26.0 $y $fold
+    # sources to the side rings
+    rect m1 0.6 [expr {$y - 0.655}] 1.57 [expr {$y + 0.345}]
+    rect m1 33.03 [expr {$y - 0.655}] 34.0 [expr {$y + 0.345}]
+    set y [expr {$y + 1.8}]
+}
+# dummy gates and drains to their sources
+foreach y {1.8 9.0} {
+    foreach x1 {1.34 15.5 18.74 32.9} {
+        rect m1 $x1 [expr {$y + 0.2}] [expr {$x1 + 0.36}] [expr {$y + 0.735}]
+    }
+}
+# diode gates to their drains
+rect m1 15.5 5.6 15.86 6.135
+rect m1 18.74 5.6 19.1 6.135
+# gates of each column
+line m1 0.3 15.0 4.105 15.0 7.935
+line m1 0.3 19.5 4.105 19.5 7.935
 
 tap ptap 0 0 48.0 0.6
 tap ptap 0 10.2 70.0 10.8
 tap ptap 0 0 0.6 10.8
+tap ptap 34.0 0 34.6 10.8
 tap ptap 47.4 0 48.0 10.8
 
-# bias_n between the facing gate contacts
-rect m1 7.005 4.805 40.995 5.995
+# drains to f1, fold_gate and f2 between the columns
+rect m1 15.63 3.33 16.76 3.56
+via1 16.6 3.445
+rect m1 17.84 3.33 18.97 3.56
+via1 18.0 3.445
+rect m1 15.63 5.13 18.97 5.36
+via1 17.3 5.245
+rect m1 15.63 7.275 18.16 7.505
+via1 18.0 7.39
+rect m1 16.44 6.585 18.97 6.815
+via1 16.6 6.7
+line m2 0.3 16.6 3.445 16.6 12.6
+line m2 0.3 17.3 5.245 17.3 11.9
+line m2 0.3 18.0 3.445 18.0 11.2
 
-# sources and dummies to the ring
-foreach x {1.55 5.84 11.13 19.71 28.29 36.87 42.16 46.45} {
-    line m1 0.23 $x 0.3 $x 1.5
-    line m1 0.23 $x 9.3 $x 10.5
+# f2, fold_gate and f1 out to the right
+line m2 0.3 18.0 11.2 37.155 11.2
+line m2 0.3 17.3 11.9 28.5 11.9
+line m2 0.3 16.6 12.6 40.855 12.6
+
+# cascodes and catch diodes
+set cascode {w 2 l 0.5 nf 1 guard 0 topc 1 botc 0 full_metal 1}
+device Mcascode_n2 nfet_01v8 35.8 7.8 $cascode
+device Mcatch_2 nfet_01v8_lvt 37.8 7.8 {w 0.42 l 1 nf 1 guard 0 topc 1 botc 0 full_metal 1}
+device Mcascode_n1 nfet_01v8 39.605 7.8 $cascode
+device Mcatch nfet_01v8 43.0 7.8 {w 0.42 l 4 nf 1 guard 0 topc 1 botc 0 full_metal 1}
+rect m1 35.57 8.805 39.835 9.035
+rect m1 37.04 7.7 37.4 8.245
+rect m1 40.74 7.7 41.1 8.245
+rect m1 45.03 7.435 47.4 7.855
+foreach {x y} {35.405 8.0 37.155 7.645} {
+    via1 $x $y
+    line m2 0.3 $x $y $x 11.2
 }
-rect m1 5.4 4.5 5.955 5.035
-rect m1 42.045 4.5 42.6 5.035
-rect m1 5.4 5.765 5.955 6.3
-rect m1 42.045 5.765 42.6 6.3
+foreach {x y} {38.445 7.645 40.0 8.0 40.855 7.645} {
+    via1 $x $y
+    line m2 0.3 $x $y $x 12.6
+}
+# out2 below the row to the branch switch
+line m1 0.23 36.195 5.6 36.195 6.8
+via1 36.195 5.6
+line m2 0.3 36.195 5.6 45.28 5.6
+via1 45.28 5.6
+line m1 0.23 45.28 3.9 45.28 5.6
 
-# f1 and f2 along each row, joined by met3 at x 18 and 30
-line m2 0.4 6.84 2.4 32.58 2.4
-foreach x {6.84 24.0 32.58} {via1 $x 2.4}
-line m2 0.4 15.42 3.6 41.16 3.6
-foreach x {15.42 41.16} {via1 $x 3.6}
-line m2 0.4 6.84 7.2 32.58 7.2
-foreach x {6.84 32.58} {via1 $x 7.2}
-line m2 0.4 15.42 8.4 41.16 8.4
-foreach x {15.42 24.0 41.16} {via1 $x 8.4}
-via2 18.0 2.4
-via2 18.0 8.4
-via2 30.0 3.6
-via2 30.0 7.2
-line m3 0.4 18.0 2.4 18.0 16.0
-line m3 0.4 30.0 3.6 30.0 17.0
+# boost fold, its copy and the branch switch
+set boost_fold {w 1 l 2 nf 1 guard 0 topc 1 botc 0 full_metal 1}
+device Mboost_copy nfet_01v8 38.065 3.5 $boost_fold
+device Mboost_diode nfet_01v8 42.145 3.5 $boost_fold
+device Mbranch_switch nfet_01v8 45.5 3.5 [concat $small w 0.84] v
+line m1 0.23 36.92 0.3 36.92 3.0
+line m1 0.23 43.29 0.3 43.29 3.0
+rect m1 40.885 3.7 41.25 4.235
+rect m1 39.045 4.005 41.165 4.235
+# reset from the output switch down to the branch switch
+line m1 0.29 45.5 2.3 45.5 2.9
+via1 45.5 2.3
+line m2 0.3 45.5 2.3 46.5 2.3
+line m2 0.3 46.5 2.3 46.5 13.2
+line m2 0.4 46.5 13.2 51.0 13.2
 
-# nmos cascodes and the catch diode
-device Mcascode_n1 nfet_01v8 16.0 12.555 {w 2 l 0.5 nf 1 guard 0 topc 1 botc 0 full_metal 1}
-device Mcascode_n2 nfet_01v8 32.0 12.555 {w 2 l 0.5 nf 1 guard 0 topc 1 botc 0 full_metal 1}
-device Mcatch nfet_01v8 36.0 11.765 {w 0.42 l 4 nf 1 guard 0 topc 1 botc 0 full_metal 1}
-rect m1 15.77 13.56 32.23 13.79
-via1 15.605 12.0
-line m2 0.4 15.605 12.0 18.0 12.0
-via2 18.0 12.0
-via1 16.395 12.8
-line m2 0.4 13.0 12.8 16.395 12.8
-via2 13.0 12.8
-via1 31.605 12.0
-line m2 0.4 30.0 12.0 31.605 12.0
-via2 30.0 12.0
-via1 32.395 12.8
-line m2 0.4 32.395 12.8 39.8 12.8
-via2 39.8 12.8
-rect m1 33.74 11.7 34.3 12.21
-rect m1 31.49 10.95 33.97 11.2
-rect m1 31.49 10.95 31.72 11.5
-rect m1 33.74 10.95 33.97 11.5
-line m1 0.23 38.145 10.5 38.145 11.5
+# x1, boost_fold and out risers
+foreach y {3.345 8.0 15.6} {
+    via1 39.21 $y
+    via2 39.21 $y
+}
+line m3 0.4 39.21 3.345 39.21 29.8
+via3 39.21 29.8
+via1 41.0 3.345
+via2 41.0 3.345
+line m3 0.4 41.0 3.345 41.0 30.0
+via1 45.72 3.655
+via2 45.72 3.655
+line m3 0.4 45.72 3.655 45.72 17.2
 
-# n-well with its two tap rails
-rect nwell 11.0 14.5 67.0 29.6
-tap ntap 11.5 19.9 66.5 20.5
-tap ntap 11.5 28.6 40.5 29.2
+# Draw the rate capacitor flipped, so that its bottom plate contact faces the
+# column pin, and leave its plate's surroundings free of other met3.
+device Crate cap_mim_m3_1 9.03 23.3 [list w $crate_side l $crate_side] h
+set crate_low [expr {23.3 - $crate_side / 2.0 - 0.2}]
+rect m3 0.6 14.0 1.4 [expr {$crate_low + 0.1}]
+via2 1.0 14.2
+set crate_right [expr {9.03 + $crate_side / 2.0 + 0.535}]
+line m4 0.4 [expr {$crate_right - 0.6}] 29.8 39.21 29.8
 
-# input pair as dummy A B B A dummy, w=4 l=1 fingers
-set pair {w 4 l 1 nf 1 guard 0 topc 1 botc 0 full_metal 1}
-device Mdummy_pair_1 pfet_01v8 19.775 17.155 $pair v
-device Minput_a1     pfet_01v8 22.065 17.155 $pair v
-device Minput_b1     pfet_01v8 23.355 17.155 $pair v
-device Minput_b2     pfet_01v8 24.645 17.155 $pair v
-device Minput_a2     pfet_01v8 25.935 17.155 $pair v
-device Mdummy_pair_2 pfet_01v8 28.225 17.155 $pair v
-# boost pair
-device Mboost_a pfet_01v8 34.0 16.655 {w 3 l 1 nf 4 guard 0 topc 1 botc 0 full_metal 1} v
-device Mboost_b pfet_01v8 38.5 15.655 {w 1 l 1 nf 1 guard 0 topc 1 botc 0 full_metal 1} v
-rect m1 20.0 14.9 20.535 15.45
-rect m1 27.465 14.9 28.0 15.45
-foreach x {19.13 20.42 27.58 28.87} {line m1 0.23 $x 19.2 $x 20.2}
-
+# input pair in its own well on tail, dummy A B B A dummy in w=5 l=1 fingers
+rect nwell 20.1 14.6 36.9 21.6
+set pair {w 5 l 1 guard 0 topc 1 botc 0 full_metal 1}
+device Mdummy_pair_1 pfet_01v8 21.315 17.59 [concat $pair nf 1] v
+device Minput_a_1    pfet_01v8 23.94  17.59 [concat $pair nf 2] v
+device Minput_b      pfet_01v8 28.5   17.59 [concat $pair nf 4] v
+device Minput_a_2    pfet_01v8 33.06  17.59 [concat $pair nf 2] v
+device Mdummy_pair_2 pfet_01v8 35.685 17.59 [concat $pair nf 1] v
+tap ntap 20.5 20.75 36.5 21.35
+foreach x {20.67 21.96 22.65 25.23 25.92 28.5 31.08 31.77 34.35 35.04 36.33} {
+    line m1 0.23 $x 20.2 $x 20.9
+}
+# dummy gates to tail
+foreach x1 {20.555 21.73 34.925 36.1} {
+    rect m1 $x1 14.835 [expr {$x1 + 0.345}] 15.4
+}
 # vref and column under the gate pads, out to the left edge
-line m2 0.4 -1.0 14.95 35.935 14.95
-foreach x {22.065 25.935 32.065 33.355 34.645 35.935} {via1 $x 14.95}
-line m2 0.4 -1.0 14.2 38.5 14.2
-foreach x {23.355 24.645 38.5} {
+line m2 0.4 -1.0 14.95 34.4 14.95
+foreach x {23.295 24.585 32.415 33.705} {via1 $x 14.95}
+line m2 0.4 -1.0 14.2 35.2 14.2
+foreach x {26.565 27.855 29.145 30.435} {
     line m1 0.3 $x 14.2 $x 14.95
     via1 $x 14.2
 }
+# f1 and f2 down to the folding rows
+line m2 0.3 23.94 16.0 33.06 16.0
+foreach x {23.94 33.06} {via1 $x 16.0}
+via2 33.06 16.0
+line m3 0.4 33.06 12.6 33.06 16.0
+via2 33.06 12.6
+line m2 0.3 27.21 16.7 29.79 16.7
+foreach x {27.21 29.79} {via1 $x 16.7}
+via2 29.79 16.7
+line m3 0.4 29.79 11.2 29.79 16.7
+via2 29.79 11.2
 
-# pair and boost tracks
-line m2 0.4 18.0 16.0 26.58 16.0
-foreach x {21.42 26.58} {via1 $x 16.0}
-via2 18.0 16.0
-line m2 0.4 24.0 17.0 30.0 17.0
-via1 24.0 17.0
-via2 30.0 17.0
-line m2 0.4 22.71 18.2 25.29 18.2
-foreach x {22.71 25.29} {via1 $x 18.2}
-via2 24.0 18.2
-line m3 0.4 24.0 18.2 24.0 21.4
-line m2 0.4 32.71 16.0 37.855 16.0
-foreach x {32.71 35.29 37.855} {via1 $x 16.0}
-via2 33.5 16.0
-line m3 0.4 33.5 16.0 33.5 21.4
-line m2 0.4 31.0 17.6 36.58 17.6
-foreach x {31.42 34.0 36.58} {via1 $x 17.6}
-via2 31.0 17.6
-line m3 0.4 31.0 10.5 31.0 17.6
-via1 31.0 10.5
-via2 31.0 10.5
-via1 39.145 16.0
-line m2 0.4 39.145 16.0 39.8 16.0
-via2 39.8 16.0
-line m3 0.4 39.8 12.8 39.8 26.4
-
-# tail units, boost tail units and switches
+# tail and feed units as dummy, T T F F T T, dummy in w=2 l=2 fingers
+rect nwell 18.0 23.0 39.0 28.6
+tap ntap 18.4 23.2 39.6 23.8
+line m1 0.3 39.3 20.2 39.3 23.5
 set unit {w 2 l 2 guard 0 topc 1 botc 0 full_metal 1}
-device Mdummy_tail_1 pfet_01v8 19.565 22.18 [concat $unit nf 1]
-device Mtail         pfet_01v8 24.0   22.18 [concat $unit nf 2]
-device Mdummy_tail_2 pfet_01v8 28.435 22.18 [concat $unit nf 1]
-device Mboost_tail   pfet_01v8 32.87  22.18 [concat $unit nf 2]
-device Mdummy_tail_3 pfet_01v8 37.305 22.18 [concat $unit nf 1]
-device Mboost_switch pfet_01v8 41.0 21.68 [concat $small w 1]
-device Msupply       pfet_01v8 44.0 22.18 [concat $small w 2]
-rect m1 18.305 22.9 18.8 23.435
-rect m1 27.175 22.9 27.7 23.435
-rect m1 36.045 22.9 36.55 23.435
-foreach x {18.42 20.71 27.29 29.58 36.16 38.45 43.78} {line m1 0.23 $x 20.2 $x 21.1}
+device Mdummy_tail_1 pfet_01v8 19.795 25.4 [concat $unit nf 1]
+device Mtail_feed    pfet_01v8 28.5   25.4 [concat $unit nf 6]
+device Mdummy_tail_2 pfet_01v8 37.205 25.4 [concat $unit nf 1]
+foreach x {18.65 20.94 36.06 38.35} {line m1 0.23 $x 23.5 $x 24.4}
+foreach x1 {18.535 20.69 35.945 38.1} {
+    rect m1 $x1 26.1 [expr {$x1 + 0.365}] 26.655
+}
+# extra feed device above, gate pad down against the unit gates
+set extra_half [expr {[dict get $feed_extra l] / 2.0 + 0.145}]
+device Mfeed_extra pfet_01v8 28.5 27.5 [concat $feed_extra {nf 1 guard 0 topc 1 botc 0 full_metal 1}] v
+# bias_p across both rows of gate pads
+rect m1 21.795 26.425 35.205 27.2
+# tail down to the well tap
+foreach x {23.92 33.08} {
+    via1 $x 24.6
+    line m2 0.3 $x 21.05 $x 24.6
+    via1 $x 21.05
+}
+# vdd_ota along the sources, and fold_gate down to the folding rows
+line m2 0.3 18.355 25.9 46.78 25.9
+foreach x {21.63 26.21 30.79 35.37} {via1 $x 25.9}
+set extra_left [expr {28.5 - $extra_half}]
+set extra_right [expr {28.5 + $extra_half}]
+line m2 0.3 $extra_left 25.9 $extra_left 27.68
+via1 $extra_left 27.68
+via1 28.5 24.8
+via2 28.5 24.8
+via1 $extra_right 27.68
+line m2 0.3 28.5 27.68 $extra_right 27.68
+via2 28.5 27.68
+line m3 0.4 28.5 11.9 28.5 27.68
+via2 28.5 11.9
 
-# bias_p above the unit gates
-foreach x {22.855 25.145 31.725 34.015} {line m1 0.3 $x 23.2 $x 24.05}
-line m1 0.3 22.705 24.05 34.165 24.05
+# vdd well of the mirror, supply, boost group and logic
+rect nwell 38.2 14.5 67.0 33.2
+tap ntap 38.6 19.9 66.5 20.5
 
-# tail, boost tail, vdd_boost and vdd_ota tracks
-line m2 0.4 21.71 21.4 26.29 21.4
-foreach x {21.71 26.29} {via1 $x 21.4}
-via2 24.0 21.4
-line m2 0.4 30.58 21.4 35.16 21.4
-foreach x {30.58 35.16} {via1 $x 21.4}
-via2 33.5 21.4
-line m2 0.4 32.87 22.0 40.2 22.0
-via1 32.87 22.0
-rect m1 40.04 21.0 40.895 21.36
-via1 40.2 21.2
-line m2 0.4 40.2 21.2 40.2 22.0
-line m2 0.4 16.0 22.6 44.22 22.6
-foreach x {24.0 44.22} {via1 $x 22.6}
-rect m1 41.105 21.0 41.96 21.36
-via1 41.8 21.2
-line m2 0.4 41.8 21.2 41.8 22.6
-via2 16.0 22.6
-line m3 0.4 16.0 22.6 16.0 27.6
+# mirror pair side by side, x1 left and out right of the shared source
+device Mmirror pfet_01v8 41.5 17.2 {w 4 l 2 nf 2 guard 0 topc 1 botc 0 full_metal 1}
+rect m1 39.375 19.225 43.625 19.455
+rect m1 39.095 18.9 39.45 19.455
+via1 41.5 18.0
+line m2 0.3 41.5 18.0 41.5 25.9
+via1 43.79 17.2
+via2 43.79 17.2
 
-# top mirror, one y2 finger and five y1 fingers
-set top {w 2 guard 0 topc 1 botc 0 full_metal 1}
-device Mmirror     pfet_01v8 20.0 26.855 [concat $top l 2 nf 6] v
-# pmos cascodes
-device Mcascode_p1 pfet_01v8 31.0 26.855 [concat $top l 0.5 nf 5] v
-device Mcascode_p2 pfet_01v8 35.5 26.855 [concat $top l 0.5 nf 2] v
-rect m1 13.295 25.6 26.705 25.83
-rect m1 29.19 25.6 36.125 25.83
-line m2 0.4 17.71 26.4 32.975 26.4
-foreach x {17.71 22.29 26.87 29.815 31.395 32.975} {via1 $x 26.4}
-line m2 0.4 34.71 26.4 39.8 26.4
-foreach x {34.71 36.29} {via1 $x 26.4}
-via2 39.8 26.4
-line m2 0.4 13.13 27.0 35.5 27.0
-foreach x {13.13 35.5} {via1 $x 27.0}
-line m2 0.4 15.42 27.6 24.58 27.6
-foreach x {15.42 20.0 24.58} {via1 $x 27.6}
-via2 16.0 27.6
-line m2 0.4 26.5 27.6 32.185 27.6
-foreach x {29.025 30.605 32.185} {via1 $x 27.6}
-via2 26.5 27.6
-via1 26.5 25.7
-via2 26.5 25.7
-line m3 0.4 26.5 25.7 26.5 27.6
+# supply switch under the load capacitor
+device Msupply pfet_01v8 44.0 22.18 [concat $small w 2]
+line m1 0.23 43.78 20.2 43.78 21.1
+via1 44.22 22.6
+line m2 0.3 41.5 22.6 44.22 22.6
+line m1 0.3 44.0 23.35 44.0 24.9
+via1 44.0 24.9
+via2 44.0 24.9
+via3 44.0 24.9
 
-# x1 from the nmos cascode up to the mirror gates
-line m3 0.4 13.0 12.8 13.0 25.7
-via2 13.0 25.7
-line m2 0.4 13.0 25.7 13.5 25.7
-via1 13.5 25.7
+# boost switch, boost tail and the boost pair
+device Mboost_switch pfet_01v8 47.0 26.4 [concat $small w 1]
+via1 46.78 25.9
+rect m1 47.105 25.8 50.17 26.1
+via1 47.0 27.04
+via2 47.0 27.04
+line m3 0.4 47.0 24.8 47.0 27.04
+device Mboost_tail pfet_01v8 51.2 26.6 {w 4 l 2 nf 1 guard 0 topc 1 botc 0 full_metal 1}
+device Mboost_col pfet_01v8 50.5 30.7 [list w $boost_col_w l 4 nf 1 guard 0 topc 1 botc 0 full_metal 1]
+device Mboost_ref pfet_01v8 58.5 27.9 [list w $boost_ref_w l 1 nf 8 guard 0 topc 1 botc 0 full_metal 1]
+rect m1 52.35 28.3 52.76 29.6
+line m2 0.3 52.345 24.9 62.37 24.9
+foreach x {52.345 54.63 57.21 59.79 62.37} {via1 $x 24.9}
+rect m1 53.505 31.925 63.495 32.155
+# boost_ref drains to vss down the right edge
+line m2 0.3 53.34 31.2 67.8 31.2
+foreach x {53.34 55.92 58.5 61.08 63.66} {via1 $x 31.2}
+via2 67.8 31.2
+line m3 0.4 67.8 10.5 67.8 31.2
+via1 67.8 10.5
+via2 67.8 10.5
+# boost_fold down to the fold diode
+via1 48.355 30.0
+line m2 0.3 41.0 30.0 48.355 30.0
+via2 41.0 30.0
+# bias_p over to the boost tail on met4
+via1 30.0 26.8
+via2 30.0 26.8
+line m3 0.4 30.0 26.8 30.0 28.74
+via3 30.0 28.74
+line m4 0.4 30.0 28.74 51.2 28.74
+via1 51.2 28.74
+via2 51.2 28.74
+via3 51.2 28.74
+# column and vref over to the boost pair on met4
+via2 35.2 14.2
+line m3 0.4 35.2 14.2 35.2 31.84
+via3 35.2 31.84
+line m4 0.4 35.2 31.84 48.7 31.84
+via1 48.7 31.84
+via2 48.7 31.84
+via3 48.7 31.84
+via2 34.4 14.95
+line m3 0.4 34.4 14.95 34.4 32.9
+via3 34.4 32.9
+line m4 0.4 34.4 32.9 58.5 32.9
+via3 58.5 32.9
+line m3 0.4 58.5 32.04 58.5 32.9
+via1 58.5 32.04
+via2 58.5 32.04
 
 # output switch, hold, clamp and logic
 device Mhold         nfet_01v8 48.5 11.765 [concat $small w 0.42]
@@ -285,10 +371,7 @@ via1 57.82 16.015
 line m2 0.4 57.82 11.56 57.82 16.4
 via2 57.82 16.4
 line m3 0.4 57.82 16.4 57.82 24.8
-line m3 0.4 41.0 24.8 57.82 24.8
-via2 41.0 24.8
-via1 41.0 24.8
-line m1 0.3 41.0 22.35 41.0 24.8
+line m3 0.4 47.0 24.8 57.82 24.8
 
 # clamp_b, c1 and clamp
 rect m1 60.105 10.95 62.895 11.3
@@ -314,16 +397,14 @@ line m3 0.4 54.0 12.6 66.82 12.6
 via1 54.0 12.6
 via2 54.0 12.6
 
-# power_down from the nor up to the supply switch
+# power_down from the nor over reset_b on met4 to the supply switch
 via1 63.0 13.4
 via2 63.0 13.4
-line m3 0.4 63.0 13.4 63.0 25.5
-line m3 0.4 44.0 25.5 63.0 25.5
-via2 44.0 25.5
-via1 44.0 25.5
-line m1 0.3 44.0 23.35 44.0 25.5
+line m3 0.4 63.0 13.4 63.0 24.9
+via3 63.0 24.9
+line m4 0.4 44.0 24.9 63.0 24.9
 
-# out from the hold, output switch and boost pair
+# out from the hold and output switch
 rect m1 48.605 11.4 49.48 11.72
 via1 49.32 11.56
 via2 49.32 11.56
@@ -335,7 +416,7 @@ rect m1 49.98 15.435 50.895 15.755
 via1 50.14 15.595
 via2 50.14 15.595
 line m3 0.4 50.14 11.56 50.14 17.2
-line m3 0.4 39.8 17.2 50.14 17.2
+line m3 0.4 43.79 17.2 50.14 17.2
 
 # gate_bus to the output switch and clamp
 rect m1 51.105 11.4 51.98 11.72
@@ -354,7 +435,7 @@ via3 51.82 22.8
 # Reach both plates of the load on met4, the bottom one through the
 # generator's contact strip, since no other met3 may come within 1.2 um of
 # the bottom plate.
-device Cload cap_mim_m3_1 45.5 20.5 {w 3 l 3}
+device Cload cap_mim_m3_1 45.5 20.5 [list w $load_side l $load_side]
 line m4 0.6 45.0 21.0 45.0 22.8
 line m4 0.6 45.0 22.8 51.82 22.8
 # vss to the bottom plate
@@ -365,18 +446,16 @@ via3 51.0 18.6
 rect m4 47.43 18.3 47.91 19.5
 line m4 0.6 47.67 18.6 51.0 18.6
 
-pin vdd        m1 11.5 19.9 66.5 20.5 1
+pin vdd        m1 38.6 19.9 66.5 20.5 1
 pin vss        m1 0 0 48.0 0.6 2
 pin column     m2 -1.15 14.05 -0.5 14.35 3
 pin vref       m2 -1.15 14.8 -0.5 15.1 4
-pin bias_n     m1 7.005 4.805 40.995 5.995 5
-pin bias_p     m1 22.705 23.9 34.165 24.2 6
-pin bias_cn    m1 15.77 13.56 32.23 13.79 7
-pin bias_cp    m1 29.19 25.6 36.125 25.83 8
-pin reset      m1 56.855 14.2 57.145 15.0 9
-pin sample     m1 59.855 14.2 60.145 15.0 10
-pin power_down m1 62.855 14.2 63.145 15.0 11
-pin gate_bus   m3 51.62 17.0 52.02 19.0 12
+pin bias_p     m1 21.795 26.425 35.205 26.655 5
+pin bias_cn    m1 35.57 8.805 39.835 9.035 6
+pin reset      m1 56.855 14.2 57.145 15.0 7
+pin sample     m1 59.855 14.2 60.145 15.0 8
+pin power_down m1 62.855 14.2 63.145 15.0 9
+pin gate_bus   m3 51.62 17.0 52.02 19.0 10
 
 select top cell
 gds write urbisk_ota
