@@ -24,8 +24,7 @@ xcolumn vdd 0 vref iref power_down standby reset sample
 .control
 save v(out) v(strobe) v(xcolumn.xblocks.hold) v(diode0) v(xcolumn.xarray.rg0) v(xcolumn.xarray.rg2) v(vdd)
 + v(sel0) v(sample) v(reset) v(rge_b0) v(rge0) v(xcolumn.column)
-+ v(xcolumn.xblocks.bias_n) v(xcolumn.xblocks.bias_n_filtered) v(xcolumn.xblocks.bias_p)
-+ v(xcolumn.xblocks.bias_cn) v(xcolumn.xblocks.bias_cp)
++ v(xcolumn.xblocks.bias_n) v(xcolumn.xblocks.bias_p) v(xcolumn.xblocks.bias_cn)
 * Keep the time step under the 25 ns output delay of the sequencer, so that
 * d_cosim never cuts back a step that Icarus has already passed.
 tran 10n 726u 0 20n
@@ -141,7 +140,7 @@ echo "sequencer_edge_errors = $&edge_errors"
 * of frame 2, after the 48 idle rows
 meas tran row15_strobe when v(strobe)=0.9 rise=32
 let bias_worst_mv = 0
-foreach line bias_n bias_n_filtered bias_p bias_cn bias_cp
+foreach line bias_n bias_p bias_cn
   meas tran before find v(xcolumn.xblocks.$line) at=$&row15_strobe
   meas tran after find v(xcolumn.xblocks.$line) at=$&sel0_rise
   let change = 1000*(after - before)

@@ -47,10 +47,8 @@ xrge_delay15 rge15 vss vss vdd vdd rge_delayed15 sky130_fd_sc_hd__dlygate4sd1_1
 ccolumn_route column vss 6f
 cgate_bus_route gate_bus vss 6f
 chold_route hold vss 3f
-* The folding devices take bias_n through its filter, the bias bank's own
-* copies take it straight from the sink's reference diode.
-xbias vdd vss iref standby bias_n bias_n_filtered bias_p bias_cn bias_cp urbisk_bias
-xota vdd vss column vref bias_n_filtered bias_p bias_cn bias_cp reset sample power_down gate_bus urbisk_ota
+xbias vdd vss iref standby bias_n bias_p bias_cn urbisk_bias
+xota vdd vss column vref bias_p bias_cn reset sample power_down gate_bus urbisk_ota
 xsink vdd vss column bias_n power_down urbisk_sink
 xsample_hold vdd vss column sample hold urbisk_sample_hold
 xbuffer vdd vss hold out bias_p power_down urbisk_buffer

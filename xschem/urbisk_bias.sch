@@ -9,28 +9,21 @@ C {devices/iopin.sym} -700 240 0 1 {name=p2 lab=vss}
 C {devices/ipin.sym} 200 -170 0 0 {name=p3 lab=iref}
 C {devices/ipin.sym} -460 0 0 0 {name=p4 lab=standby}
 C {devices/opin.sym} 220 0 0 1 {name=p5 lab=bias_n}
-C {devices/opin.sym} 1240 0 0 0 {name=p9 lab=bias_n_filtered}
 C {devices/opin.sym} 1960 0 0 0 {name=p6 lab=bias_p}
 C {devices/opin.sym} 2320 850 0 0 {name=p7 lab=bias_cn}
-C {devices/opin.sym} 1320 700 0 0 {name=p8 lab=bias_cp}
 N -700 -240 -280 -240 {lab=vdd}
 N -280 -240 1840 -240 {lab=vdd}
 N 1840 -240 2100 -240 {lab=vdd}
 N -700 240 -280 240 {lab=vss}
 N -280 240 320 240 {lab=vss}
-N 320 240 1000 240 {lab=vss}
-N 1000 240 1100 240 {lab=vss}
-N 1100 240 1500 240 {lab=vss}
+N 320 240 1500 240 {lab=vss}
 N 1500 240 2100 240 {lab=vss}
 N -700 520 -280 520 {lab=vdd}
 N -280 520 200 520 {lab=vdd}
-N 200 520 720 520 {lab=vdd}
-N 720 520 1200 520 {lab=vdd}
-N 1200 520 1720 520 {lab=vdd}
+N 200 520 1720 520 {lab=vdd}
 N 1720 520 2400 520 {lab=vdd}
 N -700 1040 -280 1040 {lab=vss}
-N -280 1040 720 1040 {lab=vss}
-N 720 1040 1720 1040 {lab=vss}
+N -280 1040 1720 1040 {lab=vss}
 N 1720 1040 2200 1040 {lab=vss}
 N 2200 1040 2400 1040 {lab=vss}
 C {devices/lab_pin.sym} -700 520 0 0 {name=l1 lab=vdd}
@@ -227,99 +220,6 @@ spiceprefix=X
 C {devices/lab_pin.sym} 160 640 0 0 {name=l10 lab=standby_b}
 C {devices/lab_pin.sym} 200 700 0 1 {name=l11 lab=bias_p}
 
-T {bias_cp branch} 560 440 0 0 0.3 0.3 {}
-T {unit copy of the sink reference,
-w=16 l=4 as its diode} 830 758 0 0 0.2 0.2 {}
-T {opens the copy in standby,
-w=1 for a drop under 1 mv} 830 898 0 0 0.2 0.2 {}
-T {long diode, w=0.42 l=4
-puts bias_cp near 0.53 v} 830 618 0 0 0.2 0.2 {}
-T {pulls bias_cp to vdd in standby only,
-minimum size} 1310 618 0 0 0.2 0.2 {}
-N 720 520 720 610 {lab=vdd}
-N 720 640 740 640 {lab=vdd}
-N 740 640 740 610 {lab=vdd}
-N 740 610 720 610 {lab=vdd}
-N 680 640 660 640 {lab=bias_cp}
-N 660 640 660 700 {lab=bias_cp}
-N 660 700 720 700 {lab=bias_cp}
-N 720 670 720 700 {lab=bias_cp}
-N 720 700 720 750 {lab=bias_cp}
-N 720 700 1200 700 {lab=bias_cp}
-N 1200 670 1200 700 {lab=bias_cp}
-N 1200 700 1320 700 {lab=bias_cp}
-N 720 810 720 890 {lab=s2}
-N 720 780 740 780 {lab=vss}
-N 740 780 740 920 {lab=vss}
-N 720 920 740 920 {lab=vss}
-N 740 920 740 950 {lab=vss}
-N 740 950 720 950 {lab=vss}
-N 720 950 720 1040 {lab=vss}
-N 1200 520 1200 610 {lab=vdd}
-N 1200 640 1220 640 {lab=vdd}
-N 1220 640 1220 610 {lab=vdd}
-N 1220 610 1200 610 {lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 700 780 0 0 {name=Mcopy_cp
-L=4
-W=16
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 680 780 0 0 {name=l12 lab=bias_n}
-C {sky130_fd_pr/nfet_01v8.sym} 700 920 0 0 {name=Mswitch_cp
-L=0.15
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 680 920 0 0 {name=l13 lab=standby_b}
-C {devices/lab_wire.sym} 720 850 0 0 {name=l14 lab=s2}
-C {sky130_fd_pr/pfet_01v8.sym} 700 640 0 0 {name=Mdiode_cp
-L=4
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8.sym} 1180 640 0 0 {name=Mpull_cp
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1160 640 0 0 {name=l15 lab=standby_b}
-
 T {bias_cn branch} 1560 440 0 0 0.3 0.3 {}
 T {unit copy of the unfiltered bias_p diode,
 w=2 l=2 as the diode} 1830 758 0 0 0.2 0.2 {}
@@ -413,21 +313,11 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 2160 920 0 0 {name=l19 lab=standby}
 
-T {bias line filters} 980 -340 0 0 0.3 0.3 {}
+T {bias_p filter} 1480 -340 0 0 0.3 0.3 {}
 T {20 kohm and 200 ff, a pole near 37 mhz without the ota load
-top plate on the bias line, bottom plate on its own rail} 980 -305 0 0 0.2 0.2 {}
-T {20 kohm, l=20 at w=0.35} 1120 -185 0 0 0.2 0.2 {}
-T {10 um square, 200 ff} 1230 38 0 0 0.2 0.2 {}
+top plate on the bias line, bottom plate on vdd} 1480 -305 0 0 0.2 0.2 {}
 T {20 kohm, l=20 at w=0.35} 1620 -185 0 0 0.2 0.2 {}
 T {10 um square, 200 ff} 1960 -82 0 0 0.2 0.2 {}
-N 1020 -140 1100 -140 {lab=bias_n}
-N 1100 -140 1100 -90 {lab=bias_n}
-N 1100 -30 1100 0 {lab=bias_n_filtered}
-N 1100 0 1100 30 {lab=bias_n_filtered}
-N 1100 0 1240 0 {lab=bias_n_filtered}
-N 1100 90 1100 240 {lab=vss}
-N 1080 -60 1000 -60 {lab=vss}
-N 1000 -60 1000 240 {lab=vss}
 N 1520 -140 1600 -140 {lab=bias_p_diode}
 N 1600 -140 1600 -90 {lab=bias_p_diode}
 N 1600 -30 1600 0 {lab=bias_p}
@@ -437,14 +327,7 @@ N 1840 -30 1840 0 {lab=bias_p}
 N 1840 -240 1840 -90 {lab=vdd}
 N 1580 -60 1500 -60 {lab=vss}
 N 1500 -60 1500 240 {lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 60 0 0 {name=Cfilter_n model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 -60 2 1 {name=Cfilter_p model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1100 -60 0 0 {name=Rfilter_n
-L=20
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1020 -140 0 0 {name=l20 lab=bias_n}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1600 -60 0 0 {name=Rfilter_p
 L=20
 model=res_high_po_0p35

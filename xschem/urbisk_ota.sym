@@ -17,8 +17,6 @@ L 4 -100 -120 -80 -120 {}
 L 4 -100 -100 -80 -100 {}
 L 4 -100 -60 -80 -60 {}
 L 4 -100 -40 -80 -40 {}
-L 4 -100 -20 -80 -20 {}
-L 4 -100 0 -80 0 {}
 L 4 -100 40 -80 40 {}
 L 4 -100 60 -80 60 {}
 L 4 -100 80 -80 80 {}
@@ -27,10 +25,8 @@ B 5 -2.5 -162.5 2.5 -157.5 {name=vdd dir=inout}
 B 5 -2.5 157.5 2.5 162.5 {name=vss dir=inout}
 B 5 -102.5 -122.5 -97.5 -117.5 {name=column dir=in}
 B 5 -102.5 -102.5 -97.5 -97.5 {name=vref dir=in}
-B 5 -102.5 -62.5 -97.5 -57.5 {name=bias_n dir=in}
-B 5 -102.5 -42.5 -97.5 -37.5 {name=bias_p dir=in}
-B 5 -102.5 -22.5 -97.5 -17.5 {name=bias_cn dir=in}
-B 5 -102.5 -2.5 -97.5 2.5 {name=bias_cp dir=in}
+B 5 -102.5 -62.5 -97.5 -57.5 {name=bias_p dir=in}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=bias_cn dir=in}
 B 5 -102.5 37.5 -97.5 42.5 {name=reset dir=in}
 B 5 -102.5 57.5 -97.5 62.5 {name=sample dir=in}
 B 5 -102.5 77.5 -97.5 82.5 {name=power_down dir=in}
@@ -41,10 +37,8 @@ T {vdd} 4 -136 0 0 0.15 0.15 {}
 T {vss} 4 126 0 0 0.15 0.15 {}
 T {column} -75 -127 0 0 0.15 0.15 {}
 T {vref} -75 -107 0 0 0.15 0.15 {}
-T {bias_n} -75 -67 0 0 0.15 0.15 {}
-T {bias_p} -75 -47 0 0 0.15 0.15 {}
-T {bias_cn} -75 -27 0 0 0.15 0.15 {}
-T {bias_cp} -75 -7 0 0 0.15 0.15 {}
+T {bias_p} -75 -67 0 0 0.15 0.15 {}
+T {bias_cn} -75 -47 0 0 0.15 0.15 {}
 T {reset} -75 33 0 0 0.15 0.15 {}
 T {sample} -75 53 0 0 0.15 0.15 {}
 T {power_down} -75 73 0 0 0.15 0.15 {}
