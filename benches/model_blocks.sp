@@ -69,6 +69,8 @@ hgate_sense gate_sense 0 vgate_hold 1
 ihold_probe 0 xcolumn.xblocks.hold dc 0 ac 0
 
 .control
+* the photocurrent of a full-scale pixel, for the model's exposure
+echo "full_scale_a = $&full_scale"
 set wr_vecnames
 set wr_singlescale
 * well above the loop crossover, where only capacitances load a node

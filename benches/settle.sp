@@ -7,16 +7,20 @@ settle: one row reset from 0.6 V, 0.3 V and 0.1 V below the closed-loop level, d
 
 .include column_setup.spice
 
-* Control edges follow a signal-mode row. The loop is closed at t=0, so the
-* operating point gives the closed-loop level. It opens at 0.2 us, the
-* photodiode is discharged from 0.6 us, and the judged row starts at 2 us.
+* The loop is closed at t=0, so the operating point gives the closed-loop
+* level. It opens at 0.25 us, and the photodiode is discharged from 0.6 us
+* with M4 on and the gate bus clamped, as a pixel leaves standby with its
+* reset gate parked and unstepped. A stepped, floating rg would let M1 clamp
+* the photodiode about 0.5 V below its level, since the step is sized for
+* the oxide limit. The judged reset runs from 3.2 us to 5.25 us as in a
+* signal-mode row and ends with the rg step.
 vpower_down_source power_down_source 0 0
 vstandby standby 0 0
 vreset_source reset_source 0 pwl(0 {vdd} 0.25u {vdd} 0.2502u 0 3.2u 0 3.2002u {vdd} 5.3u {vdd} 5.3002u 0)
-vsample_source sample_source 0 pwl(0 0 2.2u 0 2.2002u {vdd} 3.2u {vdd} 3.2002u 0)
+vsample_source sample_source 0 pwl(0 0 0.3u 0 0.3002u {vdd} 3.2u {vdd} 3.2002u 0)
 vsel_source sel_source 0 pwl(0 {vdd} 0.5u {vdd} 0.5002u 0 2.05u 0 2.0502u {vdd} 6.95u {vdd} 6.9502u 0)
-vrge_b_source rge_b_source 0 pwl(0 0 0.2u 0 0.2002u {vdd} 3.25u {vdd} 3.2502u 0 5.25u 0 5.2502u {vdd})
-vrge_source rge_source 0 pwl(0 {vdd} 0.2u {vdd} 0.2002u 0 3.3u 0 3.3002u {vdd} 5.25u {vdd} 5.2502u 0)
+vrge_b_source rge_b_source 0 pwl(0 0 5.25u 0 5.2502u {vdd})
+vrge_source rge_source 0 pwl(0 {vdd} 5.25u {vdd} 5.2502u 0)
 xdrive_power_down power_down_source 0 0 vdd_logic vdd_logic power_down sky130_fd_sc_hd__buf_1
 xdrive_reset reset_source 0 0 vdd_logic vdd_logic reset sky130_fd_sc_hd__buf_1
 xdrive_sample sample_source 0 0 vdd_logic vdd_logic sample sky130_fd_sc_hd__buf_1

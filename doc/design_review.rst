@@ -2,8 +2,9 @@ Design review
 =============
 
 The architecture was reviewed before design work began, again after a second
-reading of the plan, and again after the first column and after the revised
-end of reset. This table keeps each finding with the bench or run that covers
+reading of the plan, again after the first column and after the revised
+end of reset, and twice more after the drawn first cut, on the cut itself
+and on the revision of its OTA and benches. This table keeps each finding with the bench or run that covers
 it now. The figures of these runs are in the results table of the README.
 Cases 1 to 4 of the second reading of the plan are R10 to R13 below.
 
@@ -19,13 +20,14 @@ Cases 1 to 4 of the second reading of the plan are R10 to R13 below.
    * - R1 reset overshoot that C_f cannot pull back
      - settle, dark, photodiode 0.6 V low, tt and ff
      - high
-     - boost pair for the fast part, a 1 to 5 top mirror that limits the
-       pull-up, C_f of about 0.2 fF drawn, judged against the closed-loop
-       level
+     - boost for the fast part, a rate capacitor that slows the arrival,
+       C_f drawn at 2.6 % to 2.9 % of the photodiode node so that the loop
+       pulls the overshoot back, judged against the closed-loop level
      - settle bench at every corner, printing the overshoot from 0.6 V,
        0.3 V and 0.1 V below beside ``error_mv``, and the ff crossing at
        1.7 V and 70 C. The loop bench prints the margin with M1 at 0.3 nA,
-       3 nA and 30 nA. The overshoot at ff is still over its budget.
+       3 nA and 30 nA where the loop gain allows. The overshoot is still over
+       its budget at every corner.
    * - R2 floating reset gate drifts to VDD
      - full-column benches and long standby
      - high
@@ -39,9 +41,9 @@ Cases 1 to 4 of the second reading of the plan are R10 to R13 below.
    * - R3 gate-bus headroom at ss, 1.7 V, -20 C
      - settle at ss_1v70_m20c
      - high
-     - not fixed yet, see the design failures note
-     - settle bench prints the gate-bus margin to its ceiling at every
-       corner, and the tt crossing at 1.7 V and -20 C
+     - the revised OTA of R21 and M2 at W 3 um
+     - settle bench prints the gate-bus margin and the end-of-reset
+       headroom under the ceiling it measures at every corner and crossing
    * - R4 phase margin at full scale
      - loop bench at full scale
      - high
@@ -166,3 +168,78 @@ Cases 1 to 4 of the second reading of the plan are R10 to R13 below.
        charge held
      - noise bench printing k and the ratio for a source at ``vref``, and
        the ``urbisk.noise`` tests
+   * - R21 boost device clamps the gate bus at ss
+     - ss, 1.7 V, -20 C, full scale
+     - high
+     - boost pair folded by an nmos copy into the input of a 1:1 top mirror, so that no device conducts from the gate bus into a node below it
+     - ``ota`` bench ceiling and offset at every corner, the settle bench's gate-bus margin and ``headroom_full_mv`` against the ceiling it measures itself
+   * - R22 approach overshoots without the clamp
+     - settle, extracted cells, dark, 0.6 V below
+     - high
+     - boost only while the column is far below vref, a rate capacitor from the column to the mirror input that cuts the pull-up while the column rises fast, and C_f raised so the loop pulls the rest back. The 5 mV overshoot budget is not met, see the design failures note
+     - settle bench's overshoot from 0.6, 0.3 and 0.1 V below at every corner and crossing, ``reset_settle``, ``oxide_stress``
+   * - R23 output folding sink and 1:5 mirror set the noise
+     - noise at full scale
+     - high
+     - 1:1 mirror, folding sinks in strong inversion at W 2 um L 14 um fed from an in-cell diode that tracks the tail
+     - noise bench device shares at every corner, ``reset_noise``
+   * - R24 C_f is a MOS capacitor in depletion
+     - reset_spread at tt
+     - medium
+     - M5 removed, C_f drawn as an ``rg`` plate on metal3 over the photodiode's metal2 landing
+     - ``make spread-sensitivity`` (each pixel device's share of the spread at tt), spread bench, ``photodiode_coupling``
+   * - R25 too little loop gain at DC
+     - loop at full scale, 28.7 dB at tt, 5 dB at ss
+     - high
+     - OTA gain above 46 dB up to a ceiling near VDD minus 0.08 V, project row ``loop_gain`` of at least 40 dB
+     - ``loop_gain`` at every corner, linearity, reset_spread
+   * - R26 margin reported with no gain left
+     - loop at ss
+     - medium
+     - the loop bench prints no margin where the DC loop gain is under 40 dB
+     - loop bench at every corner
+   * - R27 benches judge against assumed levels
+     - OTA configuration with typed biases, settle against VDD minus 0.15 V
+     - medium
+     - the ``ota`` bench and the OTA's own bench take their biases from transistors, the settle bench sweeps its own copy of the column blocks for the ceiling
+     - ``ota`` bench, ``ota_dc`` of the OTA configuration, settle bench
+   * - R28 model and logic bench untested at their worst picks
+     - max for min, a flipped step or a doubled C_f pass every test
+     - medium
+     - model tests with known block figures, unequal values in both orders, a factor of 2 and a sign; the logic bench moves ``mode`` two and three cycles before a frame start
+     - ``tests/test_model.py``, logic bench (both synchroniser slips were caught by hand on copies)
+   * - R29 the shunt sets the dark current at -20 C
+     - noise and settle dark points
+     - low
+     - no global ``rshunt``, shunts only on the step plate, the unselected follower sources, the hold node and the reset gates of rows 1 to 15
+     - noise, settle and loop benches printing M1's end-of-reset current at the dark point
+   * - R30 figures that no run backs
+     - datasheet, flow configuration, README
+     - low
+     - the quarter-width trial and the flow's hold-slack sentence removed, the step and drift statements taken from the sign-off run
+     - the README and datasheet read against the last CI run
+   * - R31 shaped arrival misses 5 mV and the ss ceiling
+     - hand relation at 0.3 V/us and 120 fF
+     - high
+     - as R22, and the ceiling raised to VDD minus 0.08 V, so the end-of-reset level at ss sits under it
+     - settle bench's overshoot, gate-bus peak and ``headroom_full_mv`` against the measured ceiling at every corner and crossing
+   * - R32 a step that follows VDD cannot meet oxide and leakage
+     - ff dark and ss full scale
+     - high
+     - C_s of two 1 um MIM squares, a 0.55 V step at ff and 0.68 V at ss, judged on the lowest transient ``rg``
+     - settle bench's ``oxide_v`` and ``leakage_full_e`` at every corner
+   * - R33 50 dB loop gain and a single output device
+     - loop gain against the ceiling definition
+     - high
+     - ``loop_gain`` at 40 dB and the ceiling where the OTA's own gain falls to 46 dB
+     - ``loop_gain`` and the ``ota`` sweep at every corner
+   * - R34 9 e- out of reach at 15 uW
+     - ff, 70 C, full scale
+     - high
+     - noise target of 11 e-, C_L within 60 fF to 90 fF, the power left under 15 uW on the pair (tail 2 uA)
+     - ``reset_noise`` at every corner and crossing, ``column_power``
+   * - R35 loop and noise benches judge a point the reset never reaches
+     - noise and loop .op at 18 pA and 70 fA
+     - high
+     - the noise, loop and model benches run the reset as a transient, read M1's end-of-reset current, and take their operating point there. Where the pulled-back overshoot leaves M1 off, the point is taken at the dark current, and the bench says so
+     - noise and loop benches printing ``m1_current_*_pa`` and ``m1_match_*_mv`` beside their figures

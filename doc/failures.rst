@@ -31,9 +31,15 @@ follower needs about 0.7 V of gate-source voltage at 1.5 uA, so the
 photodiode settles near 1.14 V and M1 needs a gate near 1.6 V. A trace of
 the same bench on the schematic OTA shows the boost pair taking the gate bus to 1.61 V within 0.2 us.
 The photodiode then reaches 1.09 V, and the bus sags to 1.57 V while the
-photodiode creeps to 1.11 V over the last 1.5 us, because the 1 to 5 top
-mirror leaves saturation there and sources almost nothing. The loop bench
-shows the same fault at full scale, where the loop keeps 5.0 dB of gain.
+photodiode creeps to 1.11 V over the last 1.5 us. This note first put the
+sag on the 1 to 5 top mirror leaving saturation, and that cause was wrong.
+The boost device on the column side had its drain on the OTA output, and
+once the gate bus passed vref plus the reference-side boost device's
+source-gate voltage (1.56 V at ss, 1.45 V at ff) it conducted from the gate
+bus back into the boost tail. That clamp set the ceiling, and the same
+device gave the OTA about +20 mV of offset. With it off the bus the ceiling
+of the first cut was VDD minus 0.06 V. The loop bench shows the same fault
+at full scale, where the loop keeps 5.0 dB of gain.
 
 Each attempt below was a ``signoff sim`` of the settle and noise benches at
 the three corners on a copy of the design with the schematic pixel.
@@ -58,10 +64,10 @@ the three corners on a copy of the design with the schematic pixel.
      - 30.6 mV
      - none, so the top mirror sets the ceiling and not the cascode
 
-The design keeps M2 at 2 um. Closing this row needs a lower reset level
-without more capacitance on the photodiode, such as a follower of lower
-threshold, or an OTA output that sources its current up to the rail. Both
-are changes of the plan and are left open.
+The fix is the revised OTA, whose boost current reaches the gate bus only
+through its 1:1 top mirror, so that no device conducts from the gate bus
+into a node below it, together with M2 at 3 um (see the revised OTA's
+arrival below for the figures).
 
 
 Overshoot at the fast hot corner
@@ -357,3 +363,70 @@ g_out / C_L. The same runs then gave 9.88 e- and 10.9 e- at tt (0.6 % and
 8.5 %), 9.36 e- and 17.8 e- at ss_1v70_m20c against 8.28 e- and 20.0 e-
 (13.0 % and 11.3 %), and 11.1 e- and 14.1 e- at ff_1v90_70c against
 11.3 e- and 15.1 e- (1.7 % and 6.8 %).
+
+
+Arrival of the revised OTA
+--------------------------
+
+The plan shapes the arrival with a boost that lets go while the column is
+still about 100 mV below vref and a limited pull-up of a few nanoamperes
+after it, for an overshoot of at most 5 mV from 0.6 V, 0.3 V and 0.1 V
+below. The attempts below were made on the run files of a ``signoff sim``
+of the settle bench, with a scratch OTA netlist in place of the drawn one
+and the extracted pixel, so they are schematic figures of the OTA. Each
+gives the overshoot of a dark pixel at ff_1v90_70c from 0.6 V below unless
+it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Overshoot
+     - What it showed
+   * - behavioural OTA with a 100 mV boost threshold, 20 nA pull-up and
+       40 uS pull-down
+     - 48 mV from 0.6 V, 13 mV from 0.1 V
+     - even an ideal limited pull-up misses 5 mV; from 0.1 V below the
+       column sits inside the let-go window while the gate bus still has
+       to climb about 1.2 V from the clamp level
+   * - transistor cut with a 1:1 mirror, folding current from an in-cell
+       diode that tracks the tail, boost folded into the mirror input and a
+       9 um MIM from the column to the mirror input
+     - 52.8 mV, settling error 29.7 mV
+     - the output-side folding node pinches at the tail while the column
+       is low, and a DC sweep shows 135 nA to 220 nA of pull-up within
+       5 mV of vref
+   * - a catch from that node into the reference-side folding node
+     - 63.5 mV
+     - the pull-up near vref stays near twice the branch current plus the
+       boost's share, and the node recovers only after the column has
+       passed vref
+   * - a 1 Mohm to 3 Mohm lead resistor in series with a 4 um to 6 um load
+       MIM
+     - 47 mV to 34.7 mV
+     - the gate bus's own 40 fF to 50 fF stays ahead of the resistor
+   * - boost pair 64:2 with the column device at L 4 um, rate MIM 15 um
+     - 20 mV to 23 mV at every corner, settling error 4.5 mV to 6 mV
+     - the remaining overshoot is the pinch recovery; with the branch
+       current near zero a start 0.1 V below never arrives (98 mV short)
+   * - the same with about 25 nA of branch current, and C_f raised to
+       2.6 % to 2.9 % of the photodiode node
+     - 21.6 mV to 23.5 mV from 0.6 V, 29 mV to 36.6 mV from 0.1 V
+     - the loop pulls the overshoot back through the larger C_f: settling
+       error 0.65 mV, 0.78 mV and 1.05 mV at ff, ss and tt, oxide 1.98 V,
+       1.63 V and 1.81 V (kept)
+   * - folding sinks at W 1 um L 20 um, or six tail units with a 1:2
+       folding mirror
+     - 18.7 mV, and 38.7 mV to 45 mV
+     - a start 0.1 V below no longer arrives, or the overshoot doubles
+
+The cause is structural. In a folded cascode whose output-side cascode cuts
+off while the column is low, the pull-up near vref cannot fall below about
+twice the output branch's balance current, and that branch current must
+stay near 25 nA or more for the folding poles and the loop gain at the end
+of reset. The design keeps the last kept attempt. The overshoot budget of
+5 mV stays unmet, with 23.5 mV from 0.6 V below and 36.6 mV from 0.1 V
+below as the best figures, and reset_settle is closed by the pull-back
+through C_f instead. Closing the budget needs an output stage whose
+pull-up is limited independently of its branch currents, or a gate bus
+that starts the reset near the level at which M1 conducts.

@@ -136,7 +136,10 @@ module urbisk_column_model (
 
     // M1 quantities between the dark and full-scale runs, linear in the
     // settled current as in weak inversion
+    // Where the overshoot leaves M1 off at the end of reset at both points,
+    // the two runs share one point, and every pixel takes it.
     function automatic real between(input real current, input real at_dark, input real at_full);
+        if (current_full_a - current_dark_a <= 1.0e-3 * current_dark_a) return at_dark;
         return at_dark + (at_full - at_dark) * (current - current_dark_a) / (current_full_a - current_dark_a);
     endfunction
 

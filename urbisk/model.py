@@ -304,7 +304,7 @@ def run(directory, root, frames):
                                     capture_output=True, text=True)
     if compile_result.returncode != 0:
         raise ModelError(f"iverilog failed: {compile_result.stderr.strip()}")
-    full_scale = parameters["current_full_a"] - parameters["dark_current_a"]
+    full_scale = figure(blocks, "full_scale_a", "model blocks run")
     with open(directory / "record.log", "w") as log:
         result = subprocess.run(["vvp", "-n", str(executable), f"+model_parameters={directory / 'parameters.txt'}",
                                  f"+model_record={directory / 'record.csv'}", f"+frames={frames}",
