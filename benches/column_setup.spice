@@ -4,6 +4,11 @@
 * them the cold slow operating point falls back to a transient one. The
 * photodiodes and reset gates get none, since 1e15 ohm there draws about 100
 * times the dark current at -20 C.
+* A 1e16 ohm shunt on every other node still stands in for leakage, since
+* the column's first operating point in standby and the settle bench's
+* end-of-reset points at ss fall back to a transient one without it. At 1 V
+* it draws a tenth of the dark current at 27 C and ten times it at -20 C.
+.option rshunt=1e16
 rshunt_step_plate0 xcolumn.xarray.xpixel0.step_plate 0 1e15
 rshunt_step_plate1 xcolumn.xarray.xpixel1.step_plate 0 1e15
 rshunt_step_plate2 xcolumn.xarray.xpixel2.step_plate 0 1e15

@@ -6,6 +6,10 @@ model blocks: the column model's parameters at the end-of-reset point, dark and 
 .option gmin=1e-18
 
 .include column_setup.spice
+* The runs with M1's source, gate and drain held fall back to a transient
+* operating point at ss with the column setup's 1e16 ohm, where M1 is off at
+* the end of reset. A 1 fS shunt is about 1 % of gm1 there.
+.option rshunt=1e15
 
 * The photocurrents of the noise bench's end-of-reset points, at which M1
 * carries its current at the end of reset. The model bench sets them from

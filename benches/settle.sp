@@ -379,11 +379,17 @@ meas tran diode_end find v(diode0) at=5.249u
 setplot $leakage_run
 let thermal = 1.380649e-23*(v(temperature)[0] + 273.15)/1.602176634e-19
 let factor = const.slope/(thermal*ln(10))
-let leakage = const.m1_current*exp(((v(xcolumn.xarray.rg0) - rg_end)/factor - (v(diode0) - diode_end))/thermal)
-meas tran charge integ leakage from=5.26u to=325.25u
-let leakage_full_e = charge/1.602176634e-19
 echo "slope_factor_full = $&factor"
-echo "leakage_full_e = $&leakage_full_e"
+* A slope factor outside 1 to 3 means that the two operating points did not
+* both hold M1 in weak inversion, so the estimate is not printed.
+if factor gt 1 and factor lt 3
+  let leakage = const.m1_current*exp(((v(xcolumn.xarray.rg0) - rg_end)/factor - (v(diode0) - diode_end))/thermal)
+  meas tran charge integ leakage from=5.26u to=325.25u
+  let leakage_full_e = charge/1.602176634e-19
+  echo "leakage_full_e = $&leakage_full_e"
+else
+  echo "settle: no leakage estimate, the slope factor of M1 is outside 1 to 3"
+end
 
 * the 0.6 V runs, dark and full scale
 let error_mv = max(abs({$run_dark}.error), abs({$run_full}.error))
