@@ -9,8 +9,8 @@ crossings of supply and temperature and at two corners where the passives
 process. ``make crossings`` runs them with ``signoff sim`` on the
 configuration ``signoff/crossings.toml``, which adds these corners to the
 sign-off configuration, and writes each run under ``build/crossings``. The
-pixel, OTA and sink are simulated from their extracted layouts. The figures
-below come from that target's run at commit 195e3da.
+pixel, OTA and sink are simulated from their extracted layouts, and the
+figures below come from that target's run at commit 4cbe546.
 
 .. list-table::
    :header-rows: 1
@@ -24,67 +24,92 @@ below come from that target's run at commit 195e3da.
      - ff, 1.9 V, 70 C, passives high
    * - reset settling error, worst of dark and full scale
      - at most 2 mV
-     - 2.55 mV, missed
-     - 9.05 mV, missed
-     - 20.4 mV, missed
-     - 42.1 mV, missed
-     - 5.98 mV, missed
+     - 3.66 mV, missed
+     - 2.49 mV, missed
+     - 6.08 mV, missed
+     - 37.2 mV, missed
+     - 4.51 mV, missed
    * - photodiode overshoot from 0.6 V below, dark
-     - about half of the pull-back range
-     - 16.9 mV
-     - none, ends 9.1 mV low
-     - none, ends 20.4 mV low
-     - none, ends 42.1 mV low
-     - 34.2 mV
-   * - gate-bus margin under VDD minus 0.15 V, dark
-     - at least 50 mV
-     - 98 mV
-     - -24 mV, missed
-     - 82 mV
-     - -32 mV, missed
-     - 261 mV
-   * - loop phase margin, worst of dark and full scale
+     - at most 5 mV (budget)
+     - 29.1 mV
+     - 29.5 mV
+     - 24.7 mV
+     - 30.6 mV
+     - 24.4 mV
+   * - photodiode overshoot from 0.1 V below, dark
+     - at most 5 mV (budget)
+     - 41.4 mV
+     - 25.2 mV
+     - ends 85.9 mV low
+     - 35.4 mV
+     - ends 66.2 mV low
+   * - OTA ceiling from the settle bench's own sweep
+     - 
+     - 1.61 V
+     - 1.63 V
+     - 1.61 V
+     - 1.62 V
+     - 1.82 V
+   * - gate-bus peak under the ceiling, dark
+     - 
+     - 218 mV
+     - 18 mV
+     - 105 mV
+     - -54 mV
+     - 449 mV
+   * - end-of-reset gate bus under the ceiling, full scale
+     - at least 80 mV (budget)
+     - 1323 mV
+     - 969 mV
+     - 1028 mV
+     - 1088 mV
+     - 1364 mV
+   * - loop phase margin at the end of reset
      - at least 50 deg
-     - 69.9 deg
-     - 93.7 deg
-     - 101.4 deg
-     - 96.0 deg
-     - 64.8 deg
-   * - loop gain at full scale
-     -
-     - 42.3 dB
-     - 15.6 dB
-     - 13.0 dB
-     - 5.0 dB
-     - 48.1 dB
+     - 75.2 deg
+     - no operating point at full scale
+     - 75.8 deg
+     - 75.4 deg
+     - 76.4 deg
+   * - loop gain at DC at the end of reset
+     - at least 40 dB
+     - 76.4 dB
+     - no operating point at full scale
+     - 79.9 dB
+     - 56.3 dB
+     - 77.1 dB
    * - reset noise, worst of dark and full scale
      - at most 12 e-
-     - 14.8 e-, missed
-     - 13.3 e-, missed
-     - 15.5 e-, missed
-     - 20.1 e-, missed
-     - 15.1 e-, missed
+     - 11.3 e-
+     - 9.54 e-
+     - 11.2 e-
+     - 9.75 e-
+     - 10.9 e-
    * - largest voltage across the oxide after the step
      - at most 1.95 V
-     - 1.60 V
-     - 0.90 V
-     - 1.12 V
-     - 0.73 V
-     - 2.63 V, missed
+     - 1.84 V
+     - 1.79 V
+     - 1.67 V
+     - 1.67 V
+     - 2.09 V, missed
    * - standby current
      - at most 100 nA
      - 37.8 nA
-     - 0.06 nA
+     - 0.11 nA
      - 1.10 nA
-     - 0.05 nA
+     - 0.12 nA
      - 54.5 nA
 
-No block stops working at these corners. Every miss is one of the locked
-rows that also misses at a locked corner, for the causes in the design
-failures note. At tt, 1.7 V and -20 C and at ss with low passives the gate
-bus runs out of headroom, as at ss_1v70_m20c. At ss, 1.7 V and 70 C the
-gate bus stays under its ceiling, but the reset still ends 20 mV short,
-because the limited pull-up is too slow at this corner to finish within the
-2 us of the loop. The fast corner with high passives overshoots as
-ff_1v90_70c does, and slightly more, since its larger MIM capacitors slow the
-pull-down. These cases stand under ``crossings`` in ``signoff/pending``.
+No block stops working at these corners apart from one operating point. At
+tt, 1.7 V and -20 C the loop bench found no operating point at full scale,
+which that run's loop deck, without the column setup's later 1e16 ohm
+shunt, could not reach, so its margin and gain there are not measured. The
+settling misses follow the overshoot of the revised OTA, which the loop
+pulls back through C_f only partly (design failures note, arrival of the
+revised OTA). At ss with low passives the smaller step capacitor and the
+colder corner leave the full-scale reset short of its level, and at ss,
+1.7 V and 70 C and at ff with high passives a start 0.1 V below does not
+arrive within the reset. The oxide misses at ff with high passives as it
+does at ff_1v90_70c. These cases stand under ``crossings`` in
+``signoff/pending``. The crossings were not rerun after the column setup
+gained its 1e16 ohm shunt.

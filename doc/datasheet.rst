@@ -163,19 +163,22 @@ third clock edge after it.
 Operation
 ---------
 
-A reset has three parts. The OTA first pulls the gate bus up at full rate
-until the column approaches the reference, then sources a limited current
-so that M1 carries only a few nanoamperes when the photodiode arrives, and
-the loop then settles with M1 carrying the photocurrent. M1 can only source
-current, so every reset approaches its level from below. The reset ends at
-one clock edge. ``rge_b[k]`` rises and M4 opens, ``rge[k]`` falls about 1 ns
-later and steps ``rg`` down through the step capacitor C_s, and one cycle
-later ``reset`` falls and the OTA output is held low. The photodiode steps
-down by C_f / C_sum times the ``rg`` step, which is the same for every
-photocurrent and appears as a pedestal at the output.
+A reset has three parts. The OTA first pulls the gate bus up fast through a
+boost that acts while the column is far below the reference. A capacitor
+from the column to the OTA's top mirror then cuts the pull-up while the
+column rises fast, which slows the gate bus as the photodiode arrives. The
+photodiode still overshoots its level by some tens of millivolts, and the
+loop pulls it back through C_f by taking ``rg`` down, which leaves M1 off
+at the end of reset. M1 can only source current, so every reset approaches
+its level from below. The reset ends at one clock edge. ``rge_b[k]`` rises
+and M4 opens, ``rge[k]`` falls about 1 ns later and steps ``rg`` down
+through the step capacitor C_s, and one cycle later ``reset`` falls and the
+OTA output is held low. The photodiode steps down by C_f / C_sum times the
+``rg`` step, which is the same for every photocurrent and appears as a
+pedestal at the output.
 
 Full scale is one photocurrent, 18 pA, which takes the photodiode about
-0.34 V below its reset level over a frame on its 17 fF.
+0.30 V below its reset level over a frame on its 19 fF.
 
 Electrical characteristics
 --------------------------

@@ -243,3 +243,48 @@ Cases 1 to 4 of the second reading of the plan are R10 to R13 below.
      - high
      - the noise, loop and model benches run the reset as a transient, read M1's end-of-reset current, and take their operating point there. Where the pulled-back overshoot leaves M1 off, the point is taken at the dark current, and the bench says so
      - noise and loop benches printing ``m1_current_*_pa`` and ``m1_match_*_mv`` beside their figures
+
+Spread sensitivity
+------------------
+
+``make spread-sensitivity`` runs one reset-mode frame on the schematic at
+tt_1v80_27c with one pixel device moved in each of seven pixels: the four
+transistors by their threshold sigma from the kit's mismatch law, each half
+of C_s by its MIM sigma, and C_f, which the kit gives no mismatch, by 1 %.
+The schematic pixel carries the extracted 0.235 fF of the C_f plate from
+the deck. The run at commit c2666b2 gave these changes of the reset level
+at ``out``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Moved by
+     - Change at ``out``
+   * - M1
+     - 11.9 mV
+     - 0.058 mV
+   * - M2
+     - 4.5 mV
+     - 0.023 mV
+   * - M3
+     - 9.5 mV
+     - 0.005 mV
+   * - M4
+     - 28.4 mV
+     - -0.029 mV
+   * - C_s, half on ``rge``
+     - 0.47 %
+     - -0.068 mV
+   * - C_s, half on ``rg``
+     - 0.47 %
+     - -0.022 mV
+   * - C_f
+     - 1 %
+     - -0.089 mV
+
+Their root sum of squares is 0.10 mV, and the nominal pixels of the same
+frame spread over 0.18 mV. The first cut's run, with M5 as C_f, gave 1.02 mV
+for M1 alone. The spread bench on the extracted cells still gives 0.44 mV
+to 1.18 mV over its 8 samples, so most of the drawn column's spread comes
+from something this run does not move, and ``reset_spread`` stays open.

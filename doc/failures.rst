@@ -430,3 +430,60 @@ below as the best figures, and reset_settle is closed by the pull-back
 through C_f instead. Closing the budget needs an output stage whose
 pull-up is limited independently of its branch currents, or a gate bus
 that starts the reset near the level at which M1 conducts.
+
+
+Linear C_f in the drawn pixel
+-----------------------------
+
+C_f is now an ``rg`` plate on metal3 over the photodiode's metal2 landing.
+The first drawing, a metal2 diode plate over a metal1 ``rg`` plate of about
+0.38 fF, gave 4.1 % to 4.5 % on ``photodiode_coupling`` (``signoff run`` of
+the pixel's configuration), over its 3 % limit, and a 0.26 fF plate still
+gave 3.3 % to 3.7 %. A 0.5 um landing gave 2.0 % to 2.3 %, but that left the
+loop too little pull-back for the revised OTA's overshoot (see its arrival
+above). A 0.9 um square landing met the vdd plate over the follower at
+0.14 um (DRC, KLayout m2.2 and Magic met2.2). The landing now grows upward
+from a fixed lower edge; at 0.9 um it gave 3.14 % at ff_1v90_70c, and the
+design keeps 0.8 um, 2.60 % to 2.93 % over the three corners.
+
+The schematic cannot carry an estimate of C_f, since the sign-off's LVS
+refuses an ideal capacitor in a schematic that is drawn ("the schematic
+holds ideal elements, which can't be drawn"). Runs with ``--schematic``
+therefore have only M1's overlap between ``rg`` and the photodiode, and the
+spread sensitivity run adds the extracted 0.235 fF of the plate in its deck.
+
+Settle bench start clamped by M1
+--------------------------------
+
+With the step sized for the oxide limit (0.55 V at ff_1v90_70c), the settle
+bench's old preparation, a loop closed at the operating point and then
+opened and stepped before the photodiode was discharged, let M1 clamp the
+photodiode 0.49 V to 0.60 V below its level, and ``reset_start`` read
+494 mV at ff, 559 mV at tt and 597 mV at ss at full scale (``signoff sim``
+of the settle bench, extracted cells). A pixel that is 0.6 V low in use has
+left standby, where its reset gate is parked and unstepped. The bench now
+discharges the photodiode with M4 on and the gate bus clamped, as the row
+table leaves a pixel in standby, and the start is 667 mV at ff and 670 mV
+at tt.
+
+Column model on one shared point
+--------------------------------
+
+Where the pulled-back overshoot leaves M1 off at the end of reset, the
+noise bench takes its dark and full-scale points at the dark current, and
+the model's interpolation between the two points divided by zero. The
+first model run of the revised design wrote NaN into its record
+(``signoff sim`` of the model bench at tt). The model now gives every pixel
+the shared point when the two coincide, and takes the full-scale
+photocurrent for its exposure from the model bench's block run instead of
+from the end-of-reset currents.
+
+OTA sweep as a two-dimensional DC sweep
+---------------------------------------
+
+The ceiling sweep was first written as one ``.dc`` of the column and the
+gate bus together. Under the sign-off's ngspice compatibility setting every
+``.dc`` point runs a whole operating point, and the sweep took more than
+10 minutes at one corner. The ``ota`` and settle benches now step the gate
+bus in 10 mV levels, find each zero of the output current by Newton steps
+of ``.op``, and take G_m and the output conductance from one AC run there.

@@ -47,20 +47,25 @@ across the whole width, at the same place on opposite edges.
      - metal3
      - y 7.75 um to 8.15 um
 
-M3 sits at the bottom left on the ``sel`` line, with the follower M2 above
-it. M1 and M5 (C_f) sit directly above the follower's gate contact, so the
-photodiode node is only the follower gate, a short loop of local
-interconnect and a bridge to M1, with no metal. Its pin is on local
-interconnect. ``rg`` joins the gates of M1 and M5 on poly and rises to M4,
-which sits under the ``rge_b`` line in its own n-well. C_s is two 1.44 um
-square MIM capacitors in series on one floating bottom plate at the right
-edge, one reached from the ``rge`` line and one from ``rg``, a regular
-structure that is the same in every pixel.
+M3 sits at the bottom left on the ``sel`` line. The follower M2 lies along
+x above it with its gate contact at the right end, so a wider M2 grows to
+the left. M1 stands on the follower's drain, which is also its own drain,
+and a short column of local interconnect joins the follower gate to M1's
+source. C_f is an ``rg`` plate on metal3 over the photodiode's metal2
+landing at the top of that column, 0.3 um larger on every side, and the
+photodiode pin is on that landing. The landing grows upward from a fixed
+lower edge, which keeps it clear of a vdd plate on metal2 that covers the
+follower and keeps the ``rge`` line's fringe off its gate. M4 sits under
+the ``rge_b`` line in its own n-well. C_s is two 1 um square MIM capacitors
+in series on one floating bottom plate, ``step_plate``, at the right edge,
+one reached from the ``rge`` line and one from ``rg``, a regular structure
+that is the same in every pixel.
 
 The pixel's row, ``photodiode_coupling``, holds the photodiode step over the
 ``rg`` step (C_f over C_sum) between 1.5 % and 3 % at the three corners. The
 planted slip ``tests/faults/pixel_rg_beside_diode.patch`` runs ``rg`` beside
-the diode's contacts, passes DRC and LVS, and is caught by that row.
+the diode's local interconnect, passes DRC and LVS, and is caught by that
+row at every corner.
 
 Sink
 ----
@@ -75,19 +80,21 @@ from 0.45 V to 0.15 V under 5 %.
 OTA
 ---
 
-The OTA is 71.2 um by 29.8 um. At the bottom the folding sinks are 16
-fingers of W 3.2 um and L 4 um in two facing rows, A B B A A A A B over
-B A A A A B B A with dummies at the ends, A on ``f1`` and B on ``f2``, so
-that both share one centroid at their 5 to 3 ratio. Above them lie the nmos
-cascodes and the catch diode. One n-well holds the input pair as dummy,
-A B B A, dummy in W 4 um fingers on a shared tail, the boost pair beside it,
-the tail and boost tail units between dummies, and the 1 to 5 top mirror as
-one output finger and five input fingers. The output switch, hold, clamp,
-logic and the 3 um square load capacitor are at the right. The row
-``ota_offset`` holds the column level above ``vref`` at which the output
-current into a 1.3 V gate bus is zero between -20 mV and 60 mV.
+The OTA is 71.2 um by 33.4 um. One n-well tied to ``tail`` holds the input
+pair as dummy, A A, B B B B, A A, dummy in W 5 um fingers. The folding
+diode and the two folding sinks are split into two W 1 um L 14 um fingers
+each, in a two by three array A B, D D, B A with a dummy row above and
+below, so that the three share one centroid. The tail and feed units are
+one row, dummy, T T F F T T, dummy, of W 2 um L 2 um fingers, with the small
+extra feed device above it. The mirror pair shares one source, and the
+boost pair and its fold sit at the top right. The rate capacitor, a 15 um
+square MIM from the column to the mirror input, sits at the left over bare
+substrate, and the output switch, hold, clamp, logic and the 3 um square
+load capacitor are at the right. The row ``ota_offset`` holds the column
+level above ``vref`` at which the output current is zero between -10 mV and
+10 mV, worst of the gate-bus levels 1.0 V, 1.3 V and 1.5 V.
 
 The kit's models are binned by finger width, so a drawn cell of narrow
-fingers is not the same device as its schematic's single wide one. The drawn
-OTA's offset is 8 mV to 11 mV below the schematic's (``signoff run`` of
-``urbisk_ota``), and the sign-off judges the drawn one.
+fingers is not the same device as its schematic's single wide one. The
+folding devices of the drawn OTA fall in the W 1 um bin where the schematic
+has single W 2 um devices, and the sign-off judges the drawn one.

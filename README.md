@@ -13,7 +13,7 @@ Urbisk is the readout of one pixel column for a low-power, always-on image senso
                                  sink -------+   bias bank <-- iref
 ```
 
-A reset ends at one clock edge. `rge_b[k]` rises and opens M4, so `rg` keeps the level that the loop settled it to, and about 1 ns later `rge[k]` falls and steps `rg` down by about 0.9 V through the pixel's step capacitor C_s. The photodiode then steps down by C_f / C_sum times that step, which is the same for every photocurrent. `rg` floats until the row's next reset, idle rows included, and only standby clamps it.
+A reset ends at one clock edge. `rge_b[k]` rises and opens M4, so `rg` keeps the level that the loop settled it to, and about 1 ns later `rge[k]` falls and steps `rg` down through the pixel's step capacitor C_s, by 0.62 V at tt_1v80_27c, 0.68 V at ss_1v70_m20c and 0.55 V at ff_1v90_70c (`pixel_step` bench of the drawn pixel's configuration in the sign-off run named under Results). The photodiode then steps down by C_f / C_sum times that step, which is the same for every photocurrent. `rg` floats until the row's next reset, idle rows included, and only standby clamps it.
 
 ## State of the design
 
@@ -21,10 +21,10 @@ Every analog block is an xschem schematic with drawn wires and a symbol that fix
 
 | Block | Form | State |
 |---|---|---|
-| `urbisk_pixel` | schematic and layout | 10 um square, C_s of two MIM capacitors in series, DRC, LVS and its own row pass |
-| `urbisk_ota` | schematic and layout | folded cascode with a boost pair, limited pull-up and output switch, DRC, LVS and its own row pass |
+| `urbisk_pixel` | schematic and layout | 10 um square, C_f drawn as an `rg` plate over the photodiode landing, C_s of two 1 um MIM capacitors in series, DRC, LVS and its own row pass |
+| `urbisk_ota` | schematic and layout | folded cascode with a 1:1 top mirror, folding bias from an in-cell diode that tracks the tail, a boost folded into the mirror, a rate capacitor from the column to the mirror and an output switch, DRC, LVS and its own row pass |
 | `urbisk_sink` | schematic and layout | the column's reference diode and three units, common-centroid, DRC, LVS and its own row pass |
-| `urbisk_bias` | schematic | stays alive in idle rows, filtered `bias_n` and `bias_p`, pulled to its rails only by `standby` |
+| `urbisk_bias` | schematic | `bias_n`, `bias_p` and `bias_cn`, stays alive in idle rows, filtered `bias_p`, pulled to its rails only by `standby` |
 | `urbisk_sample_hold` | schematic | transmission gate with dummies and a 1 pF hold capacitor |
 | `urbisk_buffer` | schematic | pfet follower into the 1 pF output load |
 | `urbisk_column` | SPICE netlist | 16 pixels, one kit delay cell a row on `rge`, the column blocks |
@@ -110,6 +110,7 @@ The crossings outside the locked corners, passives against transistors among the
 | `make hold-buffer`, `make bias-filter` | run the block benches of the sample-and-hold with the buffer, and of the bias filters |
 | `make layouts`, `make pictures` | draw the cells into `build/layout`, and write their pictures into `doc` |
 | `make crossings` | runs the settle, loop, noise and standby benches at the crossings outside the locked corners |
+| `make spread-sensitivity` | moves one pixel device by its mismatch sigma in each of seven pixels of a reset-mode frame, on the schematic at tt |
 | `make logic` | runs the sequencer's self-checking bench and reset test in Icarus |
 | `make flow`, `make flow-picture` | runs the sequencer through the OpenROAD flow and its timing, and writes the routed block's picture into `doc` |
 | `make plots` | draws the datasheet's plots from the last sign-off run into `build/plots` |
