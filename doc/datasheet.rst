@@ -185,7 +185,7 @@ Electrical characteristics
 
 Every figure below comes from one sign-off run, ``signoff run
 signoff/urbisk.toml`` as ``.ci/run`` runs it on a clean clone at commit
-95892a6 (its ``build/signoff/urbisk/spec/values.csv`` and the run folders
+80dad62 (its ``build/signoff/urbisk/spec/values.csv`` and the run folders
 beside it). The pixel, the OTA and the sink are simulated from their
 extracted layouts, the bias bank, the sample-and-hold and the buffer from
 their schematics, and the model figures come from the model bench of that
@@ -219,7 +219,7 @@ ff_1v90_70c (ff, 1.9 V, 70 C, low passives). Typical is tt_1v80_27c.
      -
    * - Column power while reading rows, tt
      -
-     - 10.9
+     - 12.4
      -
      - uW
      - power bench
@@ -246,58 +246,51 @@ ff_1v90_70c (ff, 1.9 V, 70 C, low passives). Typical is tt_1v80_27c.
      - column bench
      - extracted
    * - Span of the sixteen levels at the column line
-     - 362.9
-     - 362.9
-     - 368.5
+     - 352.5
+     - 352.9
+     - 352.7
      - mV
      - column bench
      - extracted
    * - Worst level from the corner's straight line
-     - 1.94
-     - 1.94
-     - 9.64
+     - 7.34
+     - 18.7
+     - 18.7
      - mV
      - column bench
      - extracted
-   * - Reset noise estimate, dark
-     - 8.27
-     - 9.94
+   * - Reset noise estimate at the end of reset, dark and full scale
+     - 9.44
+     - 10.2
      - 11.3
      - e- rms
      - noise bench
      - extracted
-   * - Reset noise estimate, full scale
-     - 11.9
-     - 11.9
-     - 20.1
-     - e- rms
-     - noise bench
-     - extracted
-   * - Flicker part of the reset noise, full scale
-     - 3.91
-     - 5.50
-     - 6.26
+   * - Flicker part of the reset noise
+     - 4.56
+     - 4.72
+     - 4.93
      - e- rms
      - noise bench
      - extracted
    * - Reset noise of the model, dark
-     - 9.36
-     - 9.88
-     - 11.1
+     - 9.94
+     - 10.7
+     - 11.5
      - e- rms
      - model bench
      - model
    * - Reset noise of the model, full scale
-     - 10.9
-     - 10.9
-     - 17.8
+     - 9.86
+     - 10.6
+     - 11.4
      - e- rms
      - model bench
      - model
    * - Model against the transistors on reset noise
-     - 6.76
-     - 8.54
-     - 13.0
+     - 1.74
+     - 4.43
+     - 5.19
      - %
      - model bench
      - model and extracted
@@ -309,88 +302,103 @@ ff_1v90_70c (ff, 1.9 V, 70 C, low passives). Typical is tt_1v80_27c.
      - model bench parameters
      - schematic
    * - Conversion gain at ``out``
-     - 8.87
-     - 9.16
-     - 9.30
+     - 8.63
+     - 9.00
+     - 9.22
      - uV/e-
      - model bench parameters
      - extracted
    * - Pedestal at ``out`` from the ``rg`` step, dark
-     - -14.9
-     - -13.8
-     - -12.3
+     - -8.23
+     - -7.18
+     - -6.01
      - mV
      - model bench
      - model
    * - Photodiode step at the end of reset, dark
-     - 16.9
-     - 17.3
-     - 18.1
+     - 13.1
+     - 14.9
+     - 16.5
      - mV
      - settle bench
      - extracted
    * - Settling error at the end of reset, from 0.6 V below
-     - 0.41
-     - 0.41
-     - 42.3
+     - 3.00
+     - 4.15
+     - 4.15
      - mV
      - settle bench
      - extracted
    * - Photodiode start below its final level
-     - 635.1
-     - 636.2
-     - 636.2
+     - 666.6
+     - 670.5
+     - 670.7
      - mV
      - settle bench
      - extracted
+   * - Photodiode overshoot from 0.6 V below, dark
+     - 26.3
+     - 28.9
+     - 28.9
+     - mV
+     - settle bench
+     - extracted
+   * - OTA ceiling, its own DC gain at 46 dB
+     - 1.62
+     - 1.72
+     - 1.82
+     - V
+     - ota bench
+     - extracted
+   * - OTA offset with its column-side load
+     - 0.39
+     - 0.52
+     - 0.76
+     - mV
+     - ota bench
+     - extracted
    * - Reset-level spread across the pixels, tt, 8 samples
-     - 1.14
+     - 0.45
      -
-     - 1.99
+     - 1.17
      - mV rms
      - spread bench
      - extracted
-   * - Loop phase margin at the settled end-of-reset point
-     - 65.6
-     - 93.2
-     - 96.1
+   * - Loop phase margin at the end-of-reset point
+     - 75.2
+     - 75.4
+     - 76.4
      - deg
      - loop bench
      - extracted
+   * - Loop gain at DC at the end-of-reset point
+     - 76.6
+     - 78.6
+     - 78.6
+     - dB
+     - loop bench
+     - extracted
    * - Drift of a dark ``rg`` from its reset to its next read
-     - 0.20
-     - 2.16
-     - 2.42
+     - 0.17
+     - 0.33
+     - 0.69
      - mV
      - column bench
      - extracted
    * - Largest voltage across the oxide of M1 and M4 after the step
-     - 0.97
-     - 1.20
-     - 2.47
+     - 1.69
+     - 1.90
+     - 2.08
      - V
      - settle bench
      - extracted
    * - Photodiode rise over the first reset after standby, ff at 70 C
-     - 548.6
+     - 514.5
      -
      -
      - mV
      - wakeup bench
      - extracted
-
-The conversion gain is q A_sf A_buf / (C_sum - A_sf C_gs2) from the model's
-parameters, with A_sf the follower's gain and A_buf the output follower's.
-
-Reset noise is an estimate. ngspice has no periodic noise analysis and its
-devices are silent in transient, so the noise bench takes ``.noise`` of the
-closed loop at its settled end-of-reset point and integrates the density of
-v(diode) - k v(follower), k = C_gs2 / C_sum, from 1 Hz (a 2000-frame record
-lasts 0.64 s) to 10 GHz, where the last decade adds less than 5 %. It is
-referred to electrons by C_sum and reported as the worse of dark and full
-scale. The hold sample is not part of it. The 1 pF hold capacitor leaves
-sqrt(kT/C_hold) on every read, 64.0 uV rms at tt, which adds to the column's
-own noise at the output.
 
 Unmet rows
 ~~~~~~~~~~
@@ -407,34 +415,25 @@ with their best figures and their recorded attempts:
      - Cause
    * - linearity
      - at most 3 mV
-     - 1.94 mV at tt and ff, 9.64 mV at ss
-     - at ss the gate bus runs out of headroom, and bright pixels reset 16 mV below dark ones
-   * - reset_noise
-     - at most 12 e-
-     - 11.9 e- at tt, 15.2 e- at ff, 20.1 e- at ss
-     - at ss M1 is left unsuppressed by the same headroom fault, at ff the OTA's folding sink leads
+     - 7.34 mV at ff, 18.7 mV at tt
+     - each pixel keeps a part of its overshoot that depends on how far below its level its reset starts
    * - reset_settle
      - at most 2 mV
-     - 0.41 mV at tt, 6.82 mV at ff, 42.3 mV at ss
-     - the OTA's top mirror leaves saturation near VDD minus 0.1 V at ss, and the approach overshoots at ff
+     - 3.00 mV at ss, 4.15 mV at tt
+     - the revised OTA overshoots by 26 mV to 29 mV, and the loop pulls the photodiode back through C_f only as far as ``rg`` can fall
    * - reset_spread
      - at most 1 mV in each sample
-     - 1.14 mV to 1.99 mV
-     - M1's threshold spread moves each pixel's photodiode step
+     - 0.45 mV to 1.17 mV
+     - not explained, the sensitivity run on the schematic gives 0.10 mV
    * - oxide_stress
      - at most 1.95 V
-     - 1.20 V at tt, 2.47 V at ff
-     - the overshoot at ff makes the loop take ``rg`` to 0.17 V before the step
-   * - model_reset_noise_full
-     - at most 12 e-
-     - 10.9 e- at tt, 17.8 e- at ss
-     - the model follows the transistors' full-scale miss
+     - 1.69 V at ss, 2.08 V at ff
+     - the pull-back of the overshoot leaves ``rg`` at 0.33 V before the step at ff
 
-The stretch row of 8 e- at tt is missed at 11.9 e-, and the stretch row of
-1 % linearity is met at 0.60 %. The attempts made on each unmet row are
-recorded in the design failures note. Closing the slow corner needs a lower
-reset level without more photodiode capacitance, or an OTA output that
-sources its current up to the rail.
+The stretch rows of 8 e- at tt and 1 % linearity are missed at 10.2 e- and
+5.98 %. The attempts made on each unmet row are recorded in the design
+failures note. Closing them needs an arrival with an overshoot near the
+plan's 5 mV, which the revised OTA does not reach.
 
 Curves
 ------
@@ -443,29 +442,28 @@ Curves
 
    The sixteen-level transfer at ``out`` over the photocurrent level, dark
    (0) to full scale (15), and the residual from each corner's straight
-   line (column bench, 95892a6).
+   line (column bench, 80dad62).
 
 .. figure:: plot_noise_density.png
 
    Noise density of v(diode) - k v(follower) at full scale, and the largest
-   device shares of its integral at tt (noise bench, 95892a6). In the
-   extracted pixel ``x0`` is M1 and ``x3`` is the follower M2.
+   device shares of its integral at tt (noise bench, 80dad62).
 
 .. figure:: plot_histograms.png
 
    Reset noise and reset level at ``out`` over 2000 frames of the column
    model, for the pixels at the worse of dark and full scale (model bench,
-   95892a6).
+   80dad62).
 
 .. figure:: plot_settling.png
 
    Photodiode and gate bus through a reset that starts 0.6 V below the
-   closed-loop level at full scale (settle bench, 95892a6).
+   closed-loop level at full scale (settle bench, 80dad62).
 
 .. figure:: plot_loop_gain.png
 
    Loop gain at the gate bus by Tian's method at full scale (loop bench,
-   95892a6).
+   80dad62).
 
 Column model
 ------------
@@ -497,7 +495,10 @@ follower's gain and offset applied to the photodiode, adds one draw of
 sqrt(kT/C_hold), and applies the output follower's gain and offset. The
 reset noise comes from the loop's transfer with the OTA as a
 transconductance gm into C_L with output conductance g_out and M1 as gm1
-and n gm1, at each pixel's settled current. Sources on the OTA side and
+and n gm1, at M1's current at the end of reset, which the noise bench's
+deck finds at dark and at full scale. Where the pulled-back overshoot
+leaves M1 off at both, the two points coincide and every pixel takes the
+shared point, while the exposure still takes each pixel's photocurrent. Sources on the OTA side and
 M1's noise current are referred to electrons by C_sum - A_sf C_gs2, those
 on the follower side (M2, the select switch and the sink) by C_sum, and
 M4's kT/C on ``rg`` is coupled through C_f. It also counts protocol faults
@@ -512,7 +513,7 @@ is on) in ``violations``.
    * - ``temperature_k``
      - the corner's temperature
    * - ``level_dark_v``, ``level_full_v``, ``follower_offset_v``
-     - operating point of the closed loop at dark and full scale
+     - operating point of the closed loop at M1's end-of-reset current, dark and full scale
    * - ``current_dark_a``, ``current_full_a``, ``dark_current_a``
      - M1's source transconductance times kT/q, with the photodiode, gate and drain held
    * - ``gm1_dark_s``, ``gm1_full_s``, ``slope_factor``, ``s_i_dark``, ``s_i_full``
@@ -542,11 +543,11 @@ the transistors' at both points. It writes ``noise_histogram.csv`` and
 matched, so the spread of their pedestals over the 2000 frames is what the
 noise leaves. The untrimmed spread between pixels is the spread bench's.
 
-At tt the model gives 9.88 e- at dark and 10.9 e- at full scale against
-9.94 e- and 11.9 e- from the transistors, at ss 9.36 e- and 17.8 e- against
-8.28 e- and 20.0 e-, and at ff 11.1 e- and 14.1 e- against 11.3 e- and
-15.1 e-, which is 8.5 %, 13.0 % and 6.8 % at the worse point of each corner
-against the 15 % allowed.
+At tt the model gives 10.7 e- at dark and 10.6 e- at full scale against
+10.2 e- from the transistors at both, at ss 9.94 e- and 9.86 e- against
+9.45 e-, and at ff 11.5 e- and 11.4 e- against 11.3 e-, which is 4.4 %,
+5.2 % and 1.7 % at the worse point of each corner against the 15 %
+allowed.
 The model's run of 2000 frames takes about 100 s of Icarus.
 
 Sequencer

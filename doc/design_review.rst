@@ -236,7 +236,7 @@ Cases 1 to 4 of the second reading of the plan are R10 to R13 below.
    * - R34 9 e- out of reach at 15 uW
      - ff, 70 C, full scale
      - high
-     - noise target of 11 e-, C_L within 60 fF to 90 fF, the power left under 15 uW on the pair (tail 2 uA)
+     - noise target of 11 e-, the power left under 15 uW on the pair (tail 2 uA). C_L, which the model bench measures at 91 fF to 92 fF, stands just over the plan's 90 fF
      - ``reset_noise`` at every corner and crossing, ``column_power``
    * - R35 loop and noise benches judge a point the reset never reaches
      - noise and loop .op at 18 pA and 70 fA
