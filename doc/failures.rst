@@ -424,10 +424,12 @@ The cause is structural. In a folded cascode whose output-side cascode cuts
 off while the column is low, the pull-up near vref cannot fall below about
 twice the output branch's balance current, and that branch current must
 stay near 25 nA or more for the folding poles and the loop gain at the end
-of reset. The design keeps the last kept attempt. The overshoot budget of
-5 mV stays unmet, with 23.5 mV from 0.6 V below and 36.6 mV from 0.1 V
-below as the best figures, and reset_settle is closed by the pull-back
-through C_f instead. Closing the budget needs an output stage whose
+of reset. The design keeps the attempt marked kept. Drawn and extracted,
+the same OTA overshoots by 26 mV to 29 mV from 0.6 V below and settles only
+within 3.0 mV to 4.1 mV (sign-off run of ``.ci/run`` at 80dad62), since the
+drawn cell's mirror input and folding nodes are slower, so reset_settle,
+linearity and the oxide row at ff stay open. The overshoot budget of 5 mV
+stays unmet. Closing the budget needs an output stage whose
 pull-up is limited independently of its branch currents, or a gate bus
 that starts the reset near the level at which M1 conducts.
 
