@@ -2,12 +2,13 @@
 * DC path: the step plate between the two halves of each pixel's C_s, each
 * follower source while its row is unselected, and the hold node. Without
 * them the cold slow operating point falls back to a transient one. The
-* photodiodes and reset gates get none, since 1e15 ohm there draws about 100
-* times the dark current at -20 C.
-* A 1e16 ohm shunt on every other node still stands in for leakage, since
-* the column's first operating point in standby and the settle bench's
-* end-of-reset points at ss fall back to a transient one without it. At 1 V
-* it draws a tenth of the dark current at 27 C and ten times it at -20 C.
+* photodiodes and reset gates get no 1e15 ohm shunt, since it would draw
+* about 100 times the dark current at -20 C.
+* Every node, photodiodes and reset gates included, still gets ngspice's
+* rshunt of 1e16 ohm, since the column's first operating point in standby
+* and the settle bench's end-of-reset points at ss fall back to a transient
+* one without it. At 1 V it draws a tenth of the dark current at 27 C and ten
+* times it at -20 C.
 .option rshunt=1e16
 rshunt_step_plate0 xcolumn.xarray.xpixel0.step_plate 0 1e15
 rshunt_step_plate1 xcolumn.xarray.xpixel1.step_plate 0 1e15
