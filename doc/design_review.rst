@@ -243,6 +243,31 @@ Cases 1 to 4 of the second reading of the plan are R10 to R13 below.
      - high
      - the noise, loop and model benches run the reset as a transient, read M1's end-of-reset current, and take their operating point there. Where the pulled-back overshoot leaves M1 off, the point is taken at the dark current, and the bench says so
      - noise and loop benches printing ``m1_current_*_pa`` and ``m1_match_*_mv`` beside their figures
+   * - R36 hit registered in a race with the decision
+     - compare at cycle 24, hit one edge later
+     - high
+     - not built yet, the hit comparator and sparse readout are later work
+     - none yet, listed as ``hit_comparator`` in ``signoff/pending``
+   * - R37 first frame after standby reports every row
+     - first frame after run rises
+     - medium
+     - not built yet, the hit comparator and sparse readout are later work
+     - none yet, listed as ``hit_comparator`` in ``signoff/pending``
+   * - R38 kickback onto the floating hold
+     - compare on the edge where sample falls
+     - high
+     - not built yet, the hit comparator and sparse readout are later work
+     - none yet, listed as ``hit_comparator`` in ``signoff/pending``
+   * - R39 threshold rows that cannot fail
+     - vhit midway between levels, offset at tt alone
+     - medium
+     - not built yet, the hit comparator and sparse readout are later work
+     - none yet, listed as ``hit_comparator`` in ``signoff/pending``
+   * - R40 reset mode with sparse on gives all rows or none
+     - reset mode, vhit between the top two levels
+     - medium
+     - not built yet, the hit comparator and sparse readout are later work
+     - none yet, listed as ``hit_comparator`` in ``signoff/pending``
 
 Spread sensitivity
 ------------------
