@@ -27,8 +27,6 @@ SHARE_COUNT = 8
 UNITY_TOLERANCE_DB = 0.05
 SPICE_SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", re.IGNORECASE)
-LEVEL_PARAMETER = re.compile(r"\biph(\d+)\s*=\s*\{\s*full_scale\s*\*\s*(\d+)\s*/\s*(\d+)\s*\}")
-LEVEL_ORDER = re.compile(r"^\s*compose\s+out_level\s+values\s+(.+?)\s*$", re.MULTILINE)
 RESET_END = re.compile(r"^\s*meas\s+tran\s+end\s+find\s+v\(diode0\)\s+at\s*=\s*(\S+)", re.MULTILINE | re.IGNORECASE)
 PLOTS = ("transfer", "noise_density", "histograms", "settling", "loop_gain")
 
@@ -133,40 +131,14 @@ def read_table(path, columns, separator=None):
     return {name: table[:, index] for index, name in enumerate(columns)}
 
 
-def read_level_order(path):
-    # pixel i carries photocurrent level N in .param iphI={full_scale*N/15}
-    text = read_text(path)
-    lines = [line for line in text.splitlines() if line.lstrip().lower().startswith(".param") and "iph" in line]
-    if len(lines) != 1:
-        raise PlotError(path, f"has {len(lines)} .param lines with the photocurrents, 1 is needed")
-    pairs = LEVEL_PARAMETER.findall(lines[0])
-    pixel_level = {int(pixel): int(level) for pixel, level, _ in pairs}
-    scales = {int(scale) for _, _, scale in pairs}
-    if (len(pairs) != LEVEL_COUNT or sorted(pixel_level) != list(range(LEVEL_COUNT))
-            or sorted(pixel_level.values()) != list(range(LEVEL_COUNT)) or scales != {LEVEL_COUNT - 1}):
-        raise PlotError(path, f"the .param line does not give {LEVEL_COUNT} pixels "
-                              f"each a different level from 0 to {LEVEL_COUNT - 1}")
-    # the compose line lists the pixels by level, dark first
-    orders = LEVEL_ORDER.findall(text)
-    if len(orders) != 1:
-        raise PlotError(path, f"has {len(orders)} 'compose out_level values' lines, 1 is needed")
-    names = orders[0].split()
-    composed = [int(name[3:]) if re.fullmatch(r"out\d+", name) else None for name in names]
-    if sorted(pixel for pixel in composed if pixel is not None) != list(range(LEVEL_COUNT)):
-        raise PlotError(path, f"'compose out_level values' does not list out0 to out{LEVEL_COUNT - 1} once each")
-    if any(pixel_level[pixel] != level for level, pixel in enumerate(composed)):
-        raise PlotError(path, "the .param line and the 'compose out_level values' line order the levels differently")
-    return composed
-
-
 def load_transfer(run, corners, typical):
     data = {}
     for corner in corners:
         folder = bench_folder(run, "column", corner)
-        pixels = read_level_order(folder / "run.sp")
-        values = read_log_values(folder / "run.log", [f"out{pixel}" for pixel in pixels])
+        names = [f"out_level{level}_v" for level in range(LEVEL_COUNT)]
+        values = read_log_values(folder / "run.log", names)
         levels = numpy.arange(LEVEL_COUNT)
-        out = numpy.array([values[f"out{pixel}"] for pixel in pixels])
+        out = numpy.array([values[name] for name in names])
         slope, intercept = numpy.polyfit(levels, out, 1)
         data[corner] = (levels, out, 1e3 * (out - (intercept + slope * levels)))
     return data
