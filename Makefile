@@ -37,11 +37,11 @@ check: test sequencer-timing hold-buffer bias-filter signoff signoff-cells plots
 
 # The crossings outside the locked corners run once by hand, and their
 # results are recorded in the crossings note under doc.
-CROSSING_BENCHES := settle loop noise standby
+CROSSING_BENCHES := settle loop noise standby column column_stride
 CROSSING_CORNERS := ff_1v70_70c,tt_1v70_m20c,ss_1v70_70c,ss_1v70_m20c_passives_low,ff_1v90_70c_passives_high
 crossings: netlists layouts
 	rm -rf build/crossings
-	-signoff sim -j 4 signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --out build/crossings
+	-signoff sim -j 8 signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --out build/crossings
 
 # Each of seven pixels has one device moved by its mismatch sigma, on the
 # schematic at tt. The result is recorded in the design review table.

@@ -3,6 +3,11 @@ ota: DC sweep of the OTA's output with its column-side load, biases from the bia
 .include column_cells.spice
 .param vdd=1.8
 .option gmin=1e-18
+* The replica pixel in the OTA holds its diode node at its peak through a
+* reset, so the node has no DC path but leakage. A 1e16 ohm rshunt on every
+* node stands in for that leakage, and the operating point needs no
+* transient fallback at the slow cold corner.
+.option rshunt=1e16
 
 .include ota_sweep.spice
 

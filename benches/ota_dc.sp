@@ -2,6 +2,11 @@ ota_dc: ota output current against the column level around vref
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/netlists/urbisk_ota.spice
 .param vdd=1.8
+* The replica pixel in the OTA holds its diode node at its peak through a
+* reset, so the node has no DC path but leakage. A 1e16 ohm rshunt on every
+* node stands in for that leakage, and the operating point needs no
+* transient fallback at the slow cold corner.
+.option rshunt=1e16
 
 vvdd vdd 0 {vdd}
 vreset reset 0 {vdd}

@@ -163,13 +163,19 @@ third clock edge after it.
 Operation
 ---------
 
-A reset has three parts. The OTA first pulls the gate bus up fast through a
-boost that acts while the column is far below the reference. A capacitor
-from the column to the OTA's top mirror then cuts the pull-up while the
-column rises fast, which slows the gate bus as the photodiode arrives. The
-photodiode still overshoots its level by some tens of millivolts, and the
-loop pulls it back through C_f by taking ``rg`` down, which leaves M1 off
-at the end of reset. M1 can only source current, so every reset approaches
+A reset has three parts. The OTA first pulls the gate bus up fast. A replica
+pixel inside the OTA, a copy of M1 whose source node the gate bus charges
+and a copy of the follower, drives a precharge through a mirror of its own
+until the replica's column comes within about 0.2 V of the reference, so
+the gate bus starts every arrival from near the level at which M1 conducts,
+whatever level the selected pixel starts from. The replica's node is
+cleared between resets and only rises during one, and a window closes the
+precharge about 1 us into the reset. A boost on the same tail acts while the
+column itself is far below the reference. A capacitor from the column to
+the OTA's top mirror then cuts the pull-up while the column rises fast,
+which slows the gate bus as the photodiode arrives. The photodiode still
+overshoots its level by some tens of millivolts, and the loop pulls it back
+through C_f by taking ``rg`` down, which leaves M1 off at the end of reset. M1 can only source current, so every reset approaches
 its level from below. The reset ends at one clock edge. ``rge_b[k]`` rises
 and M4 opens, ``rge[k]`` falls about 1 ns later and steps ``rg`` down
 through the step capacitor C_s, and one cycle later ``reset`` falls and the

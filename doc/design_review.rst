@@ -268,6 +268,11 @@ Cases 1 to 4 of the second reading of the plan are R10 to R13 below.
      - medium
      - not built yet, the hit comparator and sparse readout are later work
      - none yet, listed as ``hit_comparator`` in ``signoff/pending``
+   * - levels out of order by row
+     - pixel p at level (5p + 3) mod 16, tt
+     - high
+     - a replica pixel precharges the gate bus until its column nears ``vref``
+     - ``function_stride``, ``linearity_stride``, ``level_step``
 
 Spread sensitivity
 ------------------

@@ -427,11 +427,10 @@ stay near 25 nA or more for the folding poles and the loop gain at the end
 of reset. The design keeps the attempt marked kept. Drawn and extracted,
 the same OTA overshoots by 26 mV to 29 mV from 0.6 V below and settles only
 within 3.0 mV to 4.1 mV (sign-off run of ``.ci/run`` at 80dad62), since the
-drawn cell's mirror input and folding nodes are slower, so reset_settle,
-linearity and the oxide row at ff stay open. The overshoot budget of 5 mV
-stays unmet. Closing the budget needs an output stage whose
-pull-up is limited independently of its branch currents, or a gate bus
-that starts the reset near the level at which M1 conducts.
+drawn cell's mirror input and folding nodes are slower, which left
+reset_settle, linearity and the oxide row at ff open. The overshoot budget
+of 5 mV stays unmet. The precharge of the next note starts the gate bus near
+the level at which M1 conducts.
 
 
 Linear C_f in the drawn pixel
@@ -489,3 +488,111 @@ gate bus together. Under the sign-off's ngspice compatibility setting every
 10 minutes at one corner. The ``ota`` and settle benches now step the gate
 bus in 10 mV levels, find each zero of the output current by Newton steps
 of ``.op``, and take G_m and the output conductance from one AC run there.
+
+Levels out of order in steady operation
+---------------------------------------
+
+In steady operation each reset starts from the pixel's exposed level. A
+column bench with pixel p at level (5p + 3) mod 16 read 15 levels at
+tt_1v80_27c, with a smallest step of -37.2 mV and 47.3 mV from the straight
+line (``signoff sim`` of ``column_stride`` at tt, extracted cells, before
+the fix). The gate bus started every reset from the clamp at vss. A start
+40 mV to 130 mV below the reference at the column lay inside the boost's
+let-go window, so the bus climbed on the branch current alone at about
+0.6 V/us, and M1 conducted only in the last part of the reset. How short the
+reset ended depended on its start and on the OTA's state after the previous
+row, so a level's reading depended on its row. The first arrangement hid it,
+because no short reset there crossed a neighbour, and showed it only as an
+18.7 mV linearity miss.
+
+The attempts below were ``signoff sim`` runs of ``column_stride`` and the
+settle bench on copies of the design, with the OTA from its schematic and
+the pixel and sink extracted, at tt unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - ``column_stride``
+     - What it showed
+   * - the gate bus left at its end-of-reset level between resets, clamped
+       in standby only, and ``reset`` raised with ``rge_b``
+     - 15 levels, smallest step -21.1 mV, 36.1 mV from the line
+     - after the pull-back the end-of-reset level lies 0.6 V to 0.9 V below
+       M1's conduction level, and leakage through the idle rows takes row 0's
+       bus down
+   * - a replica of M1 and of the follower, with its own current sinks,
+       on the boost tail beside the column device
+     - 16 levels, smallest step 0.5 mV, 24.3 mV from the line, settling
+       error 24.4 mV
+     - the replica's column falls below its threshold as soon as the loop
+       pulls the gate bus back, so the boost fights the pull-back and the
+       closed-loop level moves up by 42 mV
+   * - the replica's diode node without a sink, cleared between resets, so
+       that it holds its peak, still through the boost's mirror
+     - 16 levels, smallest step 1.4 mV, 16.1 mV from the line
+     - the rate capacitor on the mirror input holds the mirror on for about
+       0.2 us after the trip, and the gate bus runs 0.3 V past it
+   * - the same replica with a mirror of its own into the output
+     - 16 levels, smallest step 11.5 mV, 5.6 mV from the line
+     - every row now arrives alike, and what is left is the overshoot of
+       the arrival
+   * - that design with the follower copy at W 6 um, the precharge device at
+       W 0.42 um and L 16 um, and the output device at W 2 um
+     - 16 levels at tt, ss and ff, smallest step 16.9 mV to 19.1 mV, 2.70 mV
+       to 2.99 mV from the line
+     - on the schematic OTA the linearity row is met at every corner
+
+Drawn and extracted, the precharge device's length set how early it let go
+and how much of the boost tail it could carry. Each trial below redrew the
+OTA with that size and ran ``signoff sim`` on the extracted pixel, OTA and
+sink.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Precharge device, output device
+     - ``column_stride`` at tt
+     - ``column_stride`` at ss, 1.7 V, 70 C
+     - Settling error at tt
+   * - L 16 um, W 2 um
+     - 16 levels, step 11.7 mV, 9.80 mV from the line
+     - 15 levels, step -7.2 mV, 22.5 mV from the line
+     - 4.53 mV
+   * - L 16 um, W 1 um
+     - 16 levels, step 10.6 mV, 10.9 mV
+     -
+     - 4.22 mV
+   * - L 8 um, W 2 um
+     - 16 levels, step 15.2 mV, 5.00 mV
+     - 16 levels, step 8.3 mV, 14.9 mV
+     - 3.72 mV
+   * - L 8 um, W 4 um
+     - 16 levels, step 13.5 mV, 5.39 mV
+     -
+     - 2.93 mV
+   * - L 4 um, W 2 um (kept)
+     - 16 levels, step 14.7 mV, 4.72 mV
+     - 16 levels, step 15.0 mV, 9.29 mV
+     - 3.83 mV
+   * - L 2 um, W 2 um
+     - 15 levels, step -5.8 mV, 22.5 mV
+     - 15 levels, step -36.5 mV, 44.6 mV
+     -
+
+A long device cannot carry the boost tail's current at the slow hot
+crossing, so row 0 there still climbs slowly, and a short one lets go too
+late. With L 4 um every arrangement read its sixteen levels in order at the
+three corners and at the slow hot crossing.
+
+The replica's diode node holds its peak only in a transient. An operating
+point in reset puts it just below the gate bus, so the loop, noise and
+``ota`` benches, which take operating points with the gate bus near 1 V,
+saw the precharge partly on. At ss_1v70_m20c ``ota_offset_column`` read
+10.05 mV against its 10 mV limit, and the loop gain at DC fell from 78.7 dB
+to 55 dB to 59 dB. A window now turns the precharge off about 1 us into each
+reset. A 3 um square MIM is set to ``vdd_ota`` between resets and run down
+by a copy of the replica's bias current, and it drives a switch in the
+source of the precharge copy. With it the schematic OTA gave 0.35 mV of
+offset at ss_1v70_m20c and 16 levels with a 20.4 mV step (``signoff sim``
+of ``ota`` and ``column_stride``, extracted pixel and sink).

@@ -80,7 +80,7 @@ from 0.45 V to 0.15 V under 5 %.
 OTA
 ---
 
-The OTA is 71.2 um by 33.4 um. One n-well tied to ``tail`` holds the input
+The OTA is 99.5 um by 33.3 um. One n-well tied to ``tail`` holds the input
 pair as dummy, A A, B B B B, A A, dummy in W 5 um fingers. The folding
 diode and the two folding sinks are split into two W 1 um L 14 um fingers
 each, in a two by three array A B, D D, B A with a dummy row above and
@@ -90,7 +90,17 @@ extra feed device above it. The mirror pair shares one source, and the
 boost pair and its fold sit at the top right. The rate capacitor, a 15 um
 square MIM from the column to the mirror input, sits at the left over bare
 substrate, and the output switch, hold, clamp, logic and the 3 um square
-load capacitor are at the right. The row ``ota_offset`` holds the column
+load capacitor are at the right of the cell's first 71 um. The replica
+pixel and the precharge mirror form a column of their own at the right
+edge, away from the rate capacitor and the column, ``vref`` and gate-bus
+wires. The replica's diode node is one short metal1 strap between the
+replica reset device, its clear device and the follower gate, about 1.1 fF
+of wiring, and it runs beside neither ``out`` nor ``gate_bus``. The
+precharge mirror's two inner nodes are short vertical metal1 wires of 2 fF
+to 3.5 fF, so that the precharge lets go within tens of nanoseconds. The
+precharge window, its 3 um square MIM over bare substrate with the set,
+sink and switch devices beside it, stands in a further column at the right
+edge. The row ``ota_offset`` holds the column
 level above ``vref`` at which the output current is zero between -10 mV and
 10 mV, worst of the gate-bus levels 1.0 V, 1.3 V and 1.5 V.
 

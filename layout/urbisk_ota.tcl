@@ -64,6 +64,12 @@ set load_side 3
 set feed_extra {w 0.55 l 20}
 set boost_ref_w 8
 set boost_col_w 2
+set precharge_length 4
+set replica_feed_length 20
+set precharge_out_width 2
+set replica_follower_width 6
+# The replica column keeps its wiring for the precharge device down to l=4 and
+# its output device up to w=4.
 
 # Split each folding device into two w=1 l=14 fingers in two columns that
 # read A B, D D, B A from the bottom between dummy rows, A fold_1 on f1, B
@@ -445,6 +451,190 @@ line m3 0.4 51.0 10.5 51.0 18.6
 via3 51.0 18.6
 rect m4 47.43 18.3 47.91 19.5
 line m4 0.6 47.67 18.6 51.0 18.6
+
+# Put the replica pixel and the precharge in their own column past the logic,
+# clear of Crate, the column and vref wires and the gate bus.
+set single {nf 1 guard 0 topc 1 botc 0 full_metal 1}
+set precharge_x [expr {76.29 + $precharge_length / 2.0}]
+set precharge_source [expr {$precharge_x + $precharge_length / 2.0 + 0.145}]
+set feed_x [expr {68.8 + $replica_feed_length / 2.0 + 0.145}]
+set feed_drain [expr {$feed_x + $replica_feed_length / 2.0 + 0.145}]
+set column_right [expr {max($precharge_x + $precharge_length / 2.0 + 0.77, $feed_drain + 0.7, 89.6)}]
+rect nwell 67.0 19.9 $column_right 33.2
+tap ptap 69.0 10.2 $column_right 10.8
+tap ntap 69.0 31.6 [expr {$column_right - 0.6}] 32.2
+
+# precharge pfets
+# Level the tops of in and out, so that one strap joins their gates above the row.
+set out_bottom [expr {24.4 - $precharge_out_width}]
+device Mprecharge_out pfet_01v8 71.0 [expr {24.4 - $precharge_out_width / 2.0 + 0.18}] [concat [list w $precharge_out_width l 2] $single]
+device Mprecharge_in  pfet_01v8 74.2 22.58 [concat {w 4 l 2} $single]
+device Mprecharge     pfet_01v8 $precharge_x 20.79 [concat [list w 0.42 l $precharge_length] $single]
+# fold diode and copy under the drains
+device Mprecharge_copy  nfet_01v8 74.2  18.845 [concat {w 1 l 2} $single] v
+device Mprecharge_diode nfet_01v8 77.29 18.845 [concat {w 1 l 2} $single] v
+
+# precharge_in
+rect m1 71.98 24.605 73.22 24.835
+rect m1 75.0 24.3 75.46 24.835
+line m1 0.23 75.345 19.4 75.345 20.5
+# precharge_fold
+line m1 0.23 76.145 19.4 76.145 20.5
+rect m1 76.03 18.11 76.4 18.6
+rect m1 75.18 18.11 76.31 18.34
+# fold source to vss
+via1 78.435 19.0
+line m2 0.3 78.435 19.0 78.435 10.5
+via1 78.435 10.5
+
+# Keep replica_diode to one strap between reset and clear and a stub down to
+# the follower gate, since its capacitance sets how the replica tracks the gate
+# bus. The follower grows down from its gate, which leaves room up to w=6.5.
+device Mreplica_clear    nfet_01v8     68.5   18.9 [concat {w 0.42 l 0.15} $single]
+device Mreplica_reset    nfet_01v8_lvt 69.855 18.9 [concat {w 0.42 l 0.5} $single]
+set follower_y [expr {18.035 - $replica_follower_width / 2.0 - 0.235}]
+device Mreplica_follower nfet_01v8_lvt 69.14 $follower_y [concat [list w $replica_follower_width l 0.5] $single]
+# replica_diode
+rect m1 68.605 18.535 69.575 18.9
+line m1 0.23 69.14 18.0 69.14 18.6
+# clear source down to the tap
+line m1 0.23 68.28 18.8 68.28 10.6
+
+# vdd_ota down to the replica drains
+rect m1 72.03 23.6 73.17 24.0
+line m1 0.23 72.145 17.25 72.145 [expr {$out_bottom + 0.1}]
+rect m1 69.42 17.1 72.26 17.4
+line m1 0.23 70.25 17.25 70.25 18.6
+# vdd_ota over from the boost switch on met4
+via2 46.0 25.9
+via3 46.0 25.9
+line m4 0.4 46.0 25.9 72.6 25.9
+line m4 0.4 72.6 25.9 72.6 23.8
+via3 72.6 23.8
+via2 72.6 23.8
+via1 72.6 23.8
+
+# out over from the hold on met4
+via3 50.14 17.2
+line m4 0.4 50.14 17.2 66.5 17.2
+line m4 0.4 66.5 17.2 66.5 21.0
+line m4 0.4 66.5 21.0 69.855 21.0
+via3 69.855 21.0
+via2 69.855 21.0
+via1 69.855 21.0
+# out down to the reset gate
+line m1 0.23 69.855 19.25 69.855 [expr {$out_bottom + 0.1}]
+
+# reset_b from the inverter to the clear gate
+via2 57.82 19.9
+line m2 0.3 57.82 19.9 68.5 19.9
+via1 68.5 19.9
+line m1 0.29 68.5 19.3 68.5 19.9
+
+# replica feed, sink and bias
+device Mreplica_feed pfet_01v8 $feed_x 26.2 [concat [list w 0.55 l $replica_feed_length] $single]
+device Mreplica_sink nfet_01v8 81.945 12.7 [concat {w 1 l 4} $single]
+device Mreplica_bias nfet_01v8 86.945 12.7 [concat {w 1 l 4} $single]
+# sink and bias gates, the bias diode and their sources
+rect m1 83.925 13.205 84.965 13.435
+rect m1 88.8 12.95 89.205 13.435
+rect m1 83.975 10.6 84.915 12.5
+# feed source on the vdd_ota line
+via3 68.8 26.02
+via2 68.8 26.02
+via1 68.8 26.02
+# bias_p on met4 down to the feed gate
+line m4 0.4 51.2 28.74 71.0 28.74
+via3 71.0 28.74
+line m3 0.4 71.0 26.615 71.0 28.74
+via2 71.0 26.615
+via1 71.0 26.615
+# replica_bias down to the bias diode on met3
+via1 $feed_drain 26.02
+via2 $feed_drain 26.02
+line m3 0.4 $feed_drain 26.02 $feed_drain 12.55
+line m3 0.4 $feed_drain 12.55 89.09 12.55
+via2 89.09 12.55
+via1 89.09 12.55
+# replica_column to the sink and the precharge gate
+via1 68.745 14.0
+via2 68.745 14.0
+line m3 0.4 68.745 14.0 79.8 14.0
+via2 79.8 14.0
+via1 79.8 12.55
+line m2 0.3 79.8 12.55 79.8 21.14
+via1 79.8 21.14
+
+# tail_boost over to the precharge source
+line m2 0.3 62.37 24.9 67.0 24.9
+line m2 0.3 67.0 24.9 67.0 25.3
+line m2 0.3 67.0 25.3 $precharge_source 25.3
+line m2 0.3 $precharge_source 25.3 $precharge_source 20.61
+via1 $precharge_source 20.61
+
+# Put the precharge window in a column of its own past the replica feed, which
+# leaves the feed room up to l=21 and keeps every other met3 1.4 um or more
+# from Cwindow.
+rect nwell $column_right 19.9 98.2 33.2
+tap ptap $column_right 10.2 98.2 10.8
+tap ntap [expr {$column_right - 0.6}] 31.6 97.6 32.2
+device Mwindow_sink       nfet_01v8 91.945 12.7 [concat {w 1 l 4} $single]
+device Mprecharge_enable  nfet_01v8 96.6   12.7 [concat {w 1 l 0.15} $single]
+device Cwindow            cap_mim_m3_1 94.0 17.1 {w 3 l 3}
+device Mwindow_set        pfet_01v8 94.6   21.0 [concat {w 0.42 l 0.15} $single]
+
+# replica_bias to the sink gate
+rect m1 89.205 13.205 89.965 13.435
+# sink and enable sources to the tap
+line m1 0.23 89.8 10.6 89.8 12.4
+line m1 0.23 96.82 10.6 96.82 12.4
+
+# precharge_window through the top plate
+rect m1 93.975 12.6 94.415 13.045
+line m1 0.23 94.3 12.8 94.3 13.85
+rect m1 94.185 13.205 96.745 13.435
+foreach y {13.85 20.3} {
+    via1 94.3 $y
+    via2 94.3 $y
+    via3 94.3 $y
+}
+line m4 0.4 94.3 13.85 94.3 20.3
+rect m1 94.14 20.14 94.935 20.46
+rect m1 94.705 20.3 94.935 20.7
+
+# bottom plate to vss on met4
+line m4 0.4 96.17 10.5 96.17 16.0
+via3 96.17 10.5
+via2 96.17 10.5
+via1 96.17 10.5
+
+# precharge_source to the enable drain
+line m2 0.3 73.055 19.0 73.055 16.5
+via1 73.055 19.0
+via2 73.055 16.5
+line m3 0.4 73.055 16.5 88.0 16.5
+via2 88.0 16.5
+line m2 0.3 88.0 16.5 88.0 11.4
+line m2 0.3 88.0 11.4 96.38 11.4
+line m2 0.3 96.38 11.4 96.38 12.3
+via1 96.38 12.3
+
+# vdd_ota down to the set source
+line m4 0.4 72.6 25.9 93.9 25.9
+line m4 0.4 93.9 25.9 93.9 21.5
+via3 93.9 21.5
+via2 93.9 21.5
+via1 93.9 21.5
+rect m1 93.74 20.7 94.06 21.66
+rect m1 93.74 20.7 94.495 21.0
+
+# Bring reset under the tap row and up the right edge, since a wire across the
+# replica column would couple into the follower gate and replica_bias.
+line m2 0.3 46.5 9.4 97.8 9.4
+line m2 0.3 97.8 9.4 97.8 21.9
+line m2 0.3 97.8 21.9 94.6 21.9
+via1 94.6 21.9
+line m1 0.29 94.6 21.35 94.6 21.9
 
 pin vdd        m1 38.6 19.9 66.5 20.5 1
 pin vss        m1 0 0 48.0 0.6 2

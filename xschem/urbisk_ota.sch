@@ -38,6 +38,18 @@ T {output switch opens at the end of reset} 1360 1710 0 0 0.25 0.25 {}
 T {holds the ota output low between resets} -340 2050 0 0 0.25 0.25 {}
 T {clamp, holds the gate bus at vss in power-down and during sample} 1360 2050 0 0 0.25 0.25 {}
 T {fixed gate bus load, 20 ff of about 60 ff on the gate bus, slows the ff approach} -340 2390 0 0 0.25 0.25 {}
+T {replica pixel, the bus charges its diode node through a copy of M1} -340 2730 0 0 0.25 0.25 {}
+T {the node only rises during reset, so a pull-back never rearms it} -340 2750 0 0 0.25 0.25 {}
+T {follower copy w=6 l=0.5 at 25 na, a low vgs sets the precharge margin} -340 2770 0 0 0.25 0.25 {}
+T {replica bias, w=0.55 l=20 from bias_p for about 25 na} 1360 2730 0 0 0.25 0.25 {}
+T {precharge device on the boost tail, w=0.42 l=4 against the w=64 reference} -340 3070 0 0 0.25 0.25 {}
+T {lets go once the replica column is within about 0.2 v of vref} -340 3090 0 0 0.25 0.25 {}
+T {precharge mirror, w=4 to w=2 l=2 into the output} 1360 3070 0 0 0.25 0.25 {}
+T {kept off the mirror input, whose rate capacitor would slow its turn-off} 1360 3090 0 0 0.25 0.25 {}
+T {precharge window, set high between resets and run down by the replica bias} -340 3410 0 0 0.25 0.25 {}
+T {its 3 um mim closes the window about 1 us into the reset, so that no} -340 3430 0 0 0.25 0.25 {}
+T {operating point in reset sees the precharge on} -340 3450 0 0 0.25 0.25 {}
+T {window switch in the precharge copy's source} 1360 3410 0 0 0.25 0.25 {}
 N -300 -870 -300 -890 {lab=vdd}
 N -300 -810 -300 -790 {lab=reset_b}
 N -40 -870 -40 -890 {lab=reset_b}
@@ -818,3 +830,288 @@ C {devices/lab_pin.sym} 1360 2220 0 0 {name=l154 lab=clamp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -300 2560 0 0 {name=Cload model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -300 2510 0 1 {name=l155 lab=gate_bus}
 C {devices/lab_pin.sym} -300 2610 0 1 {name=l156 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -320 2900 0 0 {name=Mreplica_reset
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N -300 2870 -300 2850 {lab=vdd_ota}
+N -300 2930 -300 2950 {lab=replica_diode}
+C {devices/lab_pin.sym} -300 2850 0 1 {name=l157 lab=vdd_ota}
+C {devices/lab_pin.sym} -300 2950 0 1 {name=l158 lab=replica_diode}
+C {devices/lab_pin.sym} -300 2900 0 1 {name=l159 lab=vss}
+C {devices/lab_pin.sym} -340 2900 0 0 {name=l160 lab=out}
+C {sky130_fd_pr/nfet_01v8.sym} -60 2900 0 0 {name=Mreplica_clear
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N -40 2870 -40 2850 {lab=replica_diode}
+N -40 2930 -40 2950 {lab=vss}
+C {devices/lab_pin.sym} -40 2850 0 1 {name=l161 lab=replica_diode}
+C {devices/lab_pin.sym} -40 2950 0 1 {name=l162 lab=vss}
+C {devices/lab_pin.sym} -40 2900 0 1 {name=l163 lab=vss}
+C {devices/lab_pin.sym} -80 2900 0 0 {name=l164 lab=reset_b}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 2900 0 0 {name=Mreplica_follower
+L=0.5
+W=6
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 220 2870 220 2850 {lab=vdd_ota}
+N 220 2930 220 2950 {lab=replica_column}
+C {devices/lab_pin.sym} 220 2850 0 1 {name=l165 lab=vdd_ota}
+C {devices/lab_pin.sym} 220 2950 0 1 {name=l166 lab=replica_column}
+C {devices/lab_pin.sym} 220 2900 0 1 {name=l167 lab=vss}
+C {devices/lab_pin.sym} 180 2900 0 0 {name=l168 lab=replica_diode}
+C {sky130_fd_pr/nfet_01v8.sym} 460 2900 0 0 {name=Mreplica_sink
+L=4
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 480 2870 480 2850 {lab=replica_column}
+N 480 2930 480 2950 {lab=vss}
+C {devices/lab_pin.sym} 480 2850 0 1 {name=l169 lab=replica_column}
+C {devices/lab_pin.sym} 480 2950 0 1 {name=l170 lab=vss}
+C {devices/lab_pin.sym} 480 2900 0 1 {name=l171 lab=vss}
+C {devices/lab_pin.sym} 440 2900 0 0 {name=l172 lab=replica_bias}
+C {sky130_fd_pr/pfet_01v8.sym} 1380 2900 0 0 {name=Mreplica_feed
+L=20
+W=0.55
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 1400 2870 1400 2850 {lab=vdd_ota}
+N 1400 2930 1400 2950 {lab=replica_bias}
+C {devices/lab_pin.sym} 1400 2850 0 1 {name=l173 lab=vdd_ota}
+C {devices/lab_pin.sym} 1400 2950 0 1 {name=l174 lab=replica_bias}
+C {devices/lab_pin.sym} 1400 2900 0 1 {name=l175 lab=vdd}
+C {devices/lab_pin.sym} 1360 2900 0 0 {name=l176 lab=bias_p}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 2900 0 0 {name=Mreplica_bias
+L=4
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1660 2870 1660 2850 {lab=replica_bias}
+N 1660 2930 1660 2950 {lab=vss}
+C {devices/lab_pin.sym} 1660 2850 0 1 {name=l177 lab=replica_bias}
+C {devices/lab_pin.sym} 1660 2950 0 1 {name=l178 lab=vss}
+C {devices/lab_pin.sym} 1660 2900 0 1 {name=l179 lab=vss}
+C {devices/lab_pin.sym} 1620 2900 0 0 {name=l180 lab=replica_bias}
+C {sky130_fd_pr/pfet_01v8.sym} -320 3240 0 0 {name=Mprecharge
+L=4
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N -300 3210 -300 3190 {lab=tail_boost}
+N -300 3270 -300 3290 {lab=precharge_fold}
+C {devices/lab_pin.sym} -300 3190 0 1 {name=l181 lab=tail_boost}
+C {devices/lab_pin.sym} -300 3290 0 1 {name=l182 lab=precharge_fold}
+C {devices/lab_pin.sym} -300 3240 0 1 {name=l183 lab=vdd}
+C {devices/lab_pin.sym} -340 3240 0 0 {name=l184 lab=replica_column}
+C {sky130_fd_pr/nfet_01v8.sym} -60 3240 0 0 {name=Mprecharge_diode
+L=2
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N -40 3210 -40 3190 {lab=precharge_fold}
+N -40 3270 -40 3290 {lab=vss}
+C {devices/lab_pin.sym} -40 3190 0 1 {name=l185 lab=precharge_fold}
+C {devices/lab_pin.sym} -40 3290 0 1 {name=l186 lab=vss}
+C {devices/lab_pin.sym} -40 3240 0 1 {name=l187 lab=vss}
+C {devices/lab_pin.sym} -80 3240 0 0 {name=l188 lab=precharge_fold}
+C {sky130_fd_pr/nfet_01v8.sym} 200 3240 0 0 {name=Mprecharge_copy
+L=2
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 220 3210 220 3190 {lab=precharge_in}
+N 220 3270 220 3290 {lab=precharge_source}
+C {devices/lab_pin.sym} 220 3190 0 1 {name=l189 lab=precharge_in}
+C {devices/lab_pin.sym} 220 3290 0 1 {name=l190 lab=precharge_source}
+C {devices/lab_pin.sym} 220 3240 0 1 {name=l191 lab=vss}
+C {devices/lab_pin.sym} 180 3240 0 0 {name=l192 lab=precharge_fold}
+C {sky130_fd_pr/pfet_01v8.sym} 1380 3240 0 0 {name=Mprecharge_in
+L=2
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 1400 3210 1400 3190 {lab=vdd_ota}
+N 1400 3270 1400 3290 {lab=precharge_in}
+C {devices/lab_pin.sym} 1400 3190 0 1 {name=l193 lab=vdd_ota}
+C {devices/lab_pin.sym} 1400 3290 0 1 {name=l194 lab=precharge_in}
+C {devices/lab_pin.sym} 1400 3240 0 1 {name=l195 lab=vdd}
+C {devices/lab_pin.sym} 1360 3240 0 0 {name=l196 lab=precharge_in}
+C {sky130_fd_pr/pfet_01v8.sym} 1640 3240 0 0 {name=Mprecharge_out
+L=2
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 1660 3210 1660 3190 {lab=vdd_ota}
+N 1660 3270 1660 3290 {lab=out}
+C {devices/lab_pin.sym} 1660 3190 0 1 {name=l197 lab=vdd_ota}
+C {devices/lab_pin.sym} 1660 3290 0 1 {name=l198 lab=out}
+C {devices/lab_pin.sym} 1660 3240 0 1 {name=l199 lab=vdd}
+C {devices/lab_pin.sym} 1620 3240 0 0 {name=l200 lab=precharge_in}
+C {sky130_fd_pr/pfet_01v8.sym} -320 3580 0 0 {name=Mwindow_set
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N -300 3550 -300 3530 {lab=vdd_ota}
+N -300 3610 -300 3630 {lab=precharge_window}
+C {devices/lab_pin.sym} -300 3530 0 1 {name=l201 lab=vdd_ota}
+C {devices/lab_pin.sym} -300 3630 0 1 {name=l202 lab=precharge_window}
+C {devices/lab_pin.sym} -300 3580 0 1 {name=l203 lab=vdd}
+C {devices/lab_pin.sym} -340 3580 0 0 {name=l204 lab=reset}
+C {sky130_fd_pr/nfet_01v8.sym} -60 3580 0 0 {name=Mwindow_sink
+L=4
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N -40 3550 -40 3530 {lab=precharge_window}
+N -40 3610 -40 3630 {lab=vss}
+C {devices/lab_pin.sym} -40 3530 0 1 {name=l205 lab=precharge_window}
+C {devices/lab_pin.sym} -40 3630 0 1 {name=l206 lab=vss}
+C {devices/lab_pin.sym} -40 3580 0 1 {name=l207 lab=vss}
+C {devices/lab_pin.sym} -80 3580 0 0 {name=l208 lab=replica_bias}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 220 3580 0 0 {name=Cwindow model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+N 220 3550 220 3530 {lab=precharge_window}
+N 220 3610 220 3630 {lab=vss}
+C {devices/lab_pin.sym} 220 3530 0 1 {name=l209 lab=precharge_window}
+C {devices/lab_pin.sym} 220 3630 0 1 {name=l210 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 3580 0 0 {name=Mprecharge_enable
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1400 3550 1400 3530 {lab=precharge_source}
+N 1400 3610 1400 3630 {lab=vss}
+C {devices/lab_pin.sym} 1400 3530 0 1 {name=l211 lab=precharge_source}
+C {devices/lab_pin.sym} 1400 3630 0 1 {name=l212 lab=vss}
+C {devices/lab_pin.sym} 1400 3580 0 1 {name=l213 lab=vss}
+C {devices/lab_pin.sym} 1360 3580 0 0 {name=l214 lab=precharge_window}

@@ -22,7 +22,7 @@ Every analog block is an xschem schematic with drawn wires and a symbol that fix
 | Block | Form | State |
 |---|---|---|
 | `urbisk_pixel` | schematic and layout | 10 um square, C_f drawn as an `rg` plate over the photodiode landing, C_s of two 1 um MIM capacitors in series, DRC, LVS and its own row pass |
-| `urbisk_ota` | schematic and layout | folded cascode with a 1:1 top mirror, folding bias from an in-cell diode that tracks the tail, a boost folded into the mirror, a rate capacitor from the column to the mirror and an output switch, DRC, LVS and its own row pass |
+| `urbisk_ota` | schematic and layout | folded cascode with a 1:1 top mirror, folding bias from an in-cell diode that tracks the tail, a boost folded into the mirror, a rate capacitor from the column to the mirror, a replica pixel that precharges the gate bus through a mirror of its own within a window of about 1 us, and an output switch, DRC, LVS and its own row pass |
 | `urbisk_sink` | schematic and layout | the column's reference diode and three units, common-centroid, DRC, LVS and its own row pass |
 | `urbisk_bias` | schematic | `bias_n`, `bias_p` and `bias_cn`, stays alive in idle rows, filtered `bias_p`, pulled to its rails only by `standby` |
 | `urbisk_sample_hold` | schematic | transmission gate with dummies and a 1 pF hold capacitor |
