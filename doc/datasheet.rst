@@ -183,15 +183,16 @@ OTA output is held low. The photodiode steps down by C_f / C_sum times the
 ``rg`` step, which is the same for every photocurrent and appears as a
 pedestal at the output.
 
-Full scale is one photocurrent, 18 pA, which takes the photodiode about
-0.30 V below its reset level over a frame on its 19 fF.
+Full scale is one photocurrent, 18 pA, which takes the photodiode 416 mV
+below its reset level over a frame at tt_1v80_27c (column bench, extracted
+cells).
 
 Electrical characteristics
 --------------------------
 
 Every figure below comes from one sign-off run, ``signoff run
 signoff/urbisk.toml`` as ``.ci/run`` runs it on a clean clone at commit
-80dad62 (its ``build/signoff/urbisk/spec/values.csv`` and the run folders
+95148d7 (its ``build/signoff/urbisk/spec/values.csv`` and the run folders
 beside it). The pixel, the OTA and the sink are simulated from their
 extracted layouts, the bias bank, the sample-and-hold and the buffer from
 their schematics, and the model figures come from the model bench of that
@@ -225,7 +226,7 @@ ff_1v90_70c (ff, 1.9 V, 70 C, low passives). Typical is tt_1v80_27c.
      -
    * - Column power while reading rows, tt
      -
-     - 12.4
+     - 12.6
      -
      - uW
      - power bench
@@ -244,59 +245,73 @@ ff_1v90_70c (ff, 1.9 V, 70 C, low passives). Typical is tt_1v80_27c.
      - pA
      - every bench
      - definition
-   * - Photocurrent levels read back in order
+   * - Photocurrent levels read back in order, either arrangement
      - 16
      - 16
      - 16
      - levels
-     - column bench
+     - column and column_stride benches
      - extracted
    * - Span of the sixteen levels at the column line
      - 352.5
-     - 352.9
-     - 352.7
+     - 353.8
+     - 352.8
      - mV
      - column bench
      - extracted
    * - Worst level from the corner's straight line
-     - 7.34
-     - 18.7
-     - 18.7
+     - 2.46
+     - 4.35
+     - 4.90
      - mV
      - column bench
      - extracted
+   * - Worst level from the straight line, pixel p at level (5p + 3) mod 16
+     - 2.37
+     - 3.59
+     - 4.67
+     - mV
+     - column_stride bench
+     - extracted
+   * - Smallest step between neighbouring levels, pixel p at level (5p + 3) mod 16
+     - 13.4
+     - 14.8
+     - 18.2
+     - mV
+     - column_stride bench
+     - extracted
    * - Reset noise estimate at the end of reset, dark and full scale
-     - 9.44
-     - 10.2
-     - 11.3
+     - 9.27
+     - 10.0
+     - 11.1
      - e- rms
      - noise bench
      - extracted
    * - Flicker part of the reset noise
-     - 4.56
-     - 4.72
-     - 4.93
+     - 4.55
+     - 4.71
+     - 4.91
      - e- rms
      - noise bench
      - extracted
    * - Reset noise of the model, dark
-     - 9.94
-     - 10.7
-     - 11.5
+     - 9.73
+     - 10.5
+     - 11.2
      - e- rms
      - model bench
      - model
    * - Reset noise of the model, full scale
-     - 9.86
-     - 10.6
-     - 11.4
+     - 9.64
+     - 10.4
+     - 11.1
      - e- rms
      - model bench
      - model
    * - Model against the transistors on reset noise
-     - 1.74
-     - 4.43
-     - 5.19
+     - 1.49
+     - 4.10
+     - 4.78
      - %
      - model bench
      - model and extracted
@@ -322,30 +337,30 @@ ff_1v90_70c (ff, 1.9 V, 70 C, low passives). Typical is tt_1v80_27c.
      - model bench
      - model
    * - Photodiode step at the end of reset, dark
-     - 13.1
-     - 14.9
+     - 13.0
+     - 14.8
      - 16.5
      - mV
      - settle bench
      - extracted
    * - Settling error at the end of reset, from 0.6 V below
-     - 3.00
-     - 4.15
-     - 4.15
+     - 2.33
+     - 3.94
+     - 3.94
      - mV
      - settle bench
      - extracted
    * - Photodiode start below its final level
-     - 666.6
-     - 670.5
+     - 666.7
+     - 670.6
      - 670.7
      - mV
      - settle bench
      - extracted
    * - Photodiode overshoot from 0.6 V below, dark
-     - 26.3
-     - 28.9
-     - 28.9
+     - 25.1
+     - 26.5
+     - 26.5
      - mV
      - settle bench
      - extracted
@@ -357,49 +372,56 @@ ff_1v90_70c (ff, 1.9 V, 70 C, low passives). Typical is tt_1v80_27c.
      - ota bench
      - extracted
    * - OTA offset with its column-side load
-     - 0.39
-     - 0.52
+     - 0.36
+     - 0.51
      - 0.76
      - mV
      - ota bench
      - extracted
    * - Reset-level spread across the pixels, tt, 8 samples
-     - 0.45
+     - 0.36
      -
-     - 1.17
+     - 0.79
      - mV rms
      - spread bench
      - extracted
    * - Loop phase margin at the end-of-reset point
      - 75.2
      - 75.4
-     - 76.4
+     - 76.5
      - deg
      - loop bench
      - extracted
    * - Loop gain at DC at the end-of-reset point
-     - 76.6
-     - 78.6
-     - 78.6
+     - 77.4
+     - 79.8
+     - 79.8
      - dB
      - loop bench
      - extracted
    * - Drift of a dark ``rg`` from its reset to its next read
-     - 0.17
-     - 0.33
-     - 0.69
+     - 0.05
+     - 0.59
+     - 0.84
      - mV
      - column bench
      - extracted
-   * - Largest voltage across the oxide of M1 and M4 after the step
-     - 1.69
-     - 1.90
-     - 2.08
+   * - Largest voltage across the oxide of M1 and M4 after the step, settle bench
+     - 1.62
+     - 1.81
+     - 2.00
      - V
      - settle bench
      - extracted
+   * - Largest voltage across the oxide of M1 and M4 over the column run
+     - 1.77
+     - 1.93
+     - 2.16
+     - V
+     - column bench
+     - extracted
    * - Photodiode rise over the first reset after standby, ff at 70 C
-     - 514.5
+     - 514.2
      -
      -
      - mV
@@ -421,25 +443,29 @@ with their best figures and their recorded attempts:
      - Cause
    * - linearity
      - at most 3 mV
-     - 7.34 mV at ff, 18.7 mV at tt
-     - each pixel keeps a part of its overshoot that depends on how far below its level its reset starts
+     - 2.46 mV at ss (met), 4.90 mV at ff
+     - the part of the arrival's overshoot that the loop does not pull back through C_f grows with the start
+   * - linearity_stride (project row)
+     - at most 3 mV
+     - 2.37 mV at ss (met), 4.67 mV at ff
+     - as linearity, with pixel p at level (5p + 3) mod 16
+   * - level_step (project row)
+     - at least 14 mV
+     - 18.2 mV at ss (met), 13.4 mV at ff
+     - as linearity, and every level still reads in order
    * - reset_settle
      - at most 2 mV
-     - 3.00 mV at ss, 4.15 mV at tt
-     - the revised OTA overshoots by 26 mV to 29 mV, and the loop pulls the photodiode back through C_f only as far as ``rg`` can fall
-   * - reset_spread
-     - at most 1 mV in each sample
-     - 0.45 mV to 1.17 mV
-     - not explained, the sensitivity run on the schematic gives 0.10 mV
+     - 2.33 mV at ff, 3.94 mV at tt
+     - the OTA overshoots by 25 mV to 34 mV, and the loop pulls the photodiode back through C_f only as far as ``rg`` can fall
    * - oxide_stress
      - at most 1.95 V
-     - 1.69 V at ss, 2.08 V at ff
-     - the pull-back of the overshoot leaves ``rg`` at 0.33 V before the step at ff
+     - met at tt and ss, missed at ff with 2.00 V in the settle bench and 2.16 V over the column run
+     - the pull-back of the overshoot leaves ``rg`` at 0.40 V before the step at ff; the column run, which the row does not judge, gives 1.93 V at tt and 1.77 V at ss
 
-The stretch rows of 8 e- at tt and 1 % linearity are missed at 10.2 e- and
-5.98 %. The attempts made on each unmet row are recorded in the design
+The stretch rows of 8 e- at tt and 1 % linearity are missed at 10.0 e- and
+1.39 %. The attempts made on each unmet row are recorded in the design
 failures note. Closing them needs an arrival with an overshoot near the
-plan's 5 mV, which the revised OTA does not reach.
+plan's 5 mV, which the OTA does not reach.
 
 Curves
 ------
@@ -448,28 +474,28 @@ Curves
 
    The sixteen-level transfer at ``out`` over the photocurrent level, dark
    (0) to full scale (15), and the residual from each corner's straight
-   line (column bench, 80dad62).
+   line (column bench, 95148d7).
 
 .. figure:: plot_noise_density.png
 
    Noise density of v(diode) - k v(follower) at full scale, and the largest
-   device shares of its integral at tt (noise bench, 80dad62).
+   device shares of its integral at tt (noise bench, 95148d7).
 
 .. figure:: plot_histograms.png
 
    Reset noise and reset level at ``out`` over 2000 frames of the column
    model, for the pixels at the worse of dark and full scale (model bench,
-   80dad62).
+   95148d7).
 
 .. figure:: plot_settling.png
 
    Photodiode and gate bus through a reset that starts 0.6 V below the
-   closed-loop level at full scale (settle bench, 80dad62).
+   closed-loop level at full scale (settle bench, 95148d7).
 
 .. figure:: plot_loop_gain.png
 
    Loop gain at the gate bus by Tian's method at full scale (loop bench,
-   80dad62).
+   95148d7).
 
 Column model
 ------------

@@ -236,7 +236,7 @@ Cases 1 to 4 of the second reading of the plan are R10 to R13 below.
    * - R34 9 e- out of reach at 15 uW
      - ff, 70 C, full scale
      - high
-     - noise target of 11 e-, the power left under 15 uW on the pair (tail 2 uA). C_L, which the model bench measures at 91 fF to 92 fF, stands just over the plan's 90 fF
+     - noise target of 11 e-, the power left under 15 uW on the pair (tail 2 uA). C_L, which the model bench measures at 92.5 fF to 97.5 fF with the precharge devices on the output, stands over the plan's 90 fF
      - ``reset_noise`` at every corner and crossing, ``column_power``
    * - R35 loop and noise benches judge a point the reset never reaches
      - noise and loop .op at 18 pA and 70 fA
@@ -315,6 +315,8 @@ at ``out``.
 
 Their root sum of squares is 0.10 mV, and the nominal pixels of the same
 frame spread over 0.18 mV. The first cut's run, with M5 as C_f, gave 1.02 mV
-for M1 alone. The spread bench on the extracted cells still gives 0.44 mV
-to 1.18 mV over its 8 samples, so most of the drawn column's spread comes
-from something this run does not move, and ``reset_spread`` stays open.
+for M1 alone. Before the gate-bus precharge the spread bench on the
+extracted cells gave 0.44 mV to 1.18 mV over its 8 samples, and with it
+0.36 mV to 0.79 mV (sign-off run of ``.ci/run`` at 95148d7), so
+``reset_spread`` is met. Neither run shows which part of the change moved
+the spread.

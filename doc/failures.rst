@@ -258,6 +258,10 @@ to the photodiode changes with its threshold while ``rg`` steps down by
 C_f and C_sum and costs 1.8 e- of reset noise at tt, so the design keeps M1
 at 0.42 um while the noise row is open.
 
+With the gate-bus precharge (see levels out of order in steady operation) the spread bench gives
+0.36 mV to 0.79 mV, every sample under 1 mV (sign-off run of ``.ci/run`` at
+95148d7, extracted cells), and ``reset_spread`` is met.
+
 
 Bias-line filters outside the loop band
 ---------------------------------------
@@ -596,3 +600,12 @@ by a copy of the replica's bias current, and it drives a switch in the
 source of the precharge copy. With it the schematic OTA gave 0.35 mV of
 offset at ss_1v70_m20c and 16 levels with a 20.4 mV step (``signoff sim``
 of ``ota`` and ``column_stride``, extracted pixel and sink).
+
+The sign-off run of ``.ci/run`` at 95148d7, on the extracted cells, reads
+16 levels in order at every corner in both arrangements. Linearity is met at
+ss_1v70_m20c and missed at tt_1v80_27c and ff_1v90_70c (4.35 mV and
+4.90 mV, 4.67 mV at ff in the second arrangement), the smallest step falls
+to 13.4 mV at ff against 14 mV, and the settling error is 2.33 mV to
+3.94 mV. The arrival still overshoots by 25 mV to 34 mV, and the part of it
+that the loop does not pull back through C_f grows with the start, so these
+rows stay open.

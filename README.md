@@ -38,31 +38,34 @@ The column's ports are those of the plan with one more input, `standby`, which t
 
 ## Results
 
-Every figure below comes from the sign-off run of `.ci/run` on a clean clone at commit 80dad62 (its `build/signoff/urbisk/spec/values.csv`), with the pixel, OTA and sink extracted from their layouts and the other blocks simulated from their schematics. The sign-off's table labels them "on the schematic" because the other blocks have no layout, and its run folders show the extracted netlists. The spread comes from its 8 fixed-seed samples, and the model rows from the model bench of that run, so they are model figures. That run's verdict on the column is `SIGNOFF OPEN urbisk (not signed off)`, so the column is not signed off. Every unmet row stands in `signoff/pending` with its reason, and the attempts made on each are in `doc/failures.rst`.
+Every figure below comes from the sign-off run of `.ci/run` on a clean clone at commit 95148d7 (its `build/signoff/urbisk/spec/values.csv`), with the pixel, OTA and sink extracted from their layouts and the other blocks simulated from their schematics. The sign-off's table labels them "on the schematic" because the other blocks have no layout, and its run folders show the extracted netlists. The spread comes from its 8 fixed-seed samples, and the model rows from the model bench of that run, so they are model figures. That run's verdict on the column is `SIGNOFF OPEN urbisk (not signed off)`, so the column is not signed off. Every unmet row stands in `signoff/pending` with its reason, and the attempts made on each are in `doc/failures.rst`.
 
 | Row | Limit | tt_1v80_27c | ss_1v70_m20c | ff_1v90_70c | Bench |
 |---|---|---|---|---|---|
 | function_typical | 16 levels | 16 |  |  | column |
 | function | 16 levels | 16 | 16 | 16 | column |
-| linearity | at most 3 mV | 18.7, missed | 17.7, missed | 7.34, missed | column |
-| swing | at least 300 mV | 352.9 | 352.5 | 352.7 | column |
-| linearity_stretch | at most 1 % | 5.98, missed |  |  | column |
-| reset_noise | at most 12 e- | 10.2 | 9.44 | 11.3 | noise |
-| reset_noise_stretch | at most 8 e- | 10.2, missed |  |  | noise |
-| reset_settle | at most 2 mV | 4.15, missed | 3.00, missed | 3.31, missed | settle |
-| reset_start | at least 600 mV | 670.5 | 670.7 | 666.6 | settle |
-| reset_spread | at most 1 mV in each of 8 samples | 0.45 to 1.17, missed |  |  | spread |
+| linearity | at most 3 mV | 4.35, missed | 2.46 | 4.90, missed | column |
+| swing | at least 300 mV | 353.8 | 352.8 | 352.5 | column |
+| linearity_stretch | at most 1 % | 1.39, missed |  |  | column |
+| reset_noise | at most 12 e- | 10.0 | 9.27 | 11.1 | noise |
+| reset_noise_stretch | at most 8 e- | 10.0, missed |  |  | noise |
+| reset_settle | at most 2 mV | 3.94, missed | 3.60, missed | 2.33, missed | settle |
+| reset_start | at least 600 mV | 670.6 | 670.7 | 666.7 | settle |
+| reset_spread | at most 1 mV in each of 8 samples | 0.36 to 0.79 |  |  | spread |
 | loop_phase_margin | at least 50 deg | 75.4 | 76.4 | 75.2 | loop |
-| loop_gain (project row) | at least 40 dB | 78.6 | 76.6 | 77.1 | loop |
-| column_power | at most 15 uW | 12.4 |  |  | power |
+| loop_gain (project row) | at least 40 dB | 79.8 | 77.4 | 78.3 | loop |
+| column_power | at most 15 uW | 12.6 |  |  | power |
 | standby_current | at most 100 nA |  |  | 54.5 | standby |
-| wakeup_from_below (project row) | at least 100 mV |  |  | 514.5 | wakeup |
-| rg_drift (project row) | at most 10 mV | 0.33 | 0.69 | 0.17 | column |
-| oxide_stress (project row) | at most 1.95 V | 1.90 | 1.69 | 2.08, missed | settle |
-| ota_offset_column (project row) | -10 mV to 10 mV | 0.52 | 0.39 | 0.76 | ota |
-| model_agreement | at most 15 % | 4.43 | 5.19 | 1.74 | model |
-| model_reset_noise_dark (project row) | at most 12 e- | 10.7 | 9.94 | 11.5 | model |
-| model_reset_noise_full (project row) | at most 12 e- | 10.6 | 9.86 | 11.4 | model |
+| wakeup_from_below (project row) | at least 100 mV |  |  | 514.2 | wakeup |
+| function_stride (project row) | 16 levels | 16 | 16 | 16 | column_stride |
+| linearity_stride (project row) | at most 3 mV | 3.59, missed | 2.37 | 4.67, missed | column_stride |
+| level_step (project row) | at least 14 mV | 14.8 | 18.2 | 13.4, missed | column_stride |
+| rg_drift (project row) | at most 10 mV | 0.59 | 0.84 | 0.05 | column |
+| oxide_stress (project row) | at most 1.95 V | 1.81 | 1.62 | 2.00, missed | settle |
+| ota_offset_column (project row) | -10 mV to 10 mV | 0.51 | 0.36 | 0.76 | ota |
+| model_agreement | at most 15 % | 4.10 | 4.78 | 1.49 | model |
+| model_reset_noise_dark (project row) | at most 12 e- | 10.5 | 9.73 | 11.2 | model |
+| model_reset_noise_full (project row) | at most 12 e- | 10.4 | 9.64 | 11.1 | model |
 | logic_bench | 0 failures | 0 |  |  | logic |
 | logic_reset | 0 unknown outputs | 0 |  |  | logic |
 | flow_routed | 0 violations | 0 |  |  | flow |
@@ -71,12 +74,12 @@ Every figure below comes from the sign-off run of `.ci/run` on a clean clone at 
 
 The logic and flow rows take no analog corner and stand under tt_1v80_27c. The flow bench times the routed sequencer at the slow and fast Liberty corners with a 5 % derate, and the datasheet, `doc/datasheet.rst`, gives these results with the model's and the plots.
 
-Each drawn cell has a row of its own in its configuration of kind analog, run on the extracted cell at the three corners. The figures below come from the same run at 80dad62, whose last three verdicts are `SIGNOFF PASS` for `urbisk_ota`, `urbisk_pixel` and `urbisk_sink`.
+Each drawn cell has a row of its own in its configuration of kind analog, run on the extracted cell at the three corners. The figures below come from the same run at 95148d7, whose last three verdicts are `SIGNOFF PASS` for `urbisk_ota`, `urbisk_pixel` and `urbisk_sink`.
 
 | Cell | Row | Limit | tt_1v80_27c | ss_1v70_m20c | ff_1v90_70c |
 |---|---|---|---|---|---|
 | `urbisk_pixel` | photodiode_coupling | 1.5 % to 3 % | 2.71 | 2.60 | 2.93 |
-| `urbisk_ota` | ota_offset | -10 mV to 10 mV | 0.52 | 0.39 | 0.76 |
+| `urbisk_ota` | ota_offset | -10 mV to 10 mV | 0.52 | 0.38 | 0.76 |
 | `urbisk_sink` | sink_compliance | at most 5 % | 4.03 | 4.36 | 3.86 |
 
 Reset noise is an estimate from `.noise` of the closed loop, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise and loop benches first run the reset as a transient, read M1's current at the end of reset from the node voltages, and take their operating point there. With the revised OTA the photodiode overshoots and the loop pulls it back through C_f, which leaves M1 off at the end of reset at dark and at full scale, so both points are taken at the dark current and read the same. The noise bench integrates v(diode) - k v(follower) with k = C_gs2 / C_sum from 1 Hz to 10 GHz, where the last decade adds under 2 %, and refers it to electrons by C_sum. The 1 pF hold sample is not part of it.
@@ -85,21 +88,23 @@ Runs that the design review asked for, beside the locked rows, from the same sig
 
 | Run | Figure | Bench |
 |---|---|---|
-| photodiode overshoot from 0.6 V, 0.3 V and 0.1 V below, dark (budget 5 mV) | 28.9, 27.6 mV and 28.3 mV short at tt, 26.3, 22.3 mV and 57.4 mV short at ss, 28.4, 30.7 and 40.5 mV at ff | settle |
+| photodiode overshoot from 0.6 V, 0.3 V and 0.1 V below, dark (budget 5 mV) | 26.5, 29.0 and 30.9 mV at tt, 25.1, 23.0 and 26.5 mV at ss, 25.4, 32.5 and 33.8 mV at ff | settle |
 | OTA ceiling, where its own DC gain falls to 46 dB | 1.72 V at tt, 1.62 V at ss, 1.82 V at ff | ota, settle |
-| gate-bus peak under the ceiling, dark | 195 mV at tt, -43 mV at ss, 435 mV at ff | settle |
-| end-of-reset gate bus under the ceiling, full scale (budget 80 mV) | 1215 mV at tt, 823 mV at ss, 1536 mV at ff | settle |
-| `rg` before and after the step, dark | 0.48 V and -0.08 V at tt, 0.69 V and 0.05 V at ss, 0.33 V and -0.16 V at ff | settle |
-| photodiode step at the end of reset, dark | 14.9 mV at tt, 16.5 mV at ss, 13.1 mV at ff | settle |
+| gate-bus peak under the ceiling, dark | 201 mV at tt, -39 mV at ss, 443 mV at ff | settle |
+| end-of-reset gate bus under the ceiling, full scale (budget 80 mV) | 1260 mV at tt, 830 mV at ss, 1565 mV at ff | settle |
+| `rg` before and after the step, dark | 0.57 V and 0.01 V at tt, 0.75 V and 0.12 V at ss, 0.40 V and -0.09 V at ff | settle |
+| photodiode step at the end of reset, dark | 14.8 mV at tt, 16.5 mV at ss, 13.0 mV at ff | settle |
 | M1's end-of-reset current, full scale | under 0.01 fA at every corner, M1 off | noise |
-| margin with M1 frozen at 0.3 nA, 3 nA, 30 nA, for information | -5, -34 and -24 deg at tt, -3 deg, then no margin under 40 dB at ss, -2, -33 and -25 deg at ff | loop |
+| margin with M1 frozen at 0.3 nA, 3 nA, 30 nA, for information | -5, -33 and -22 deg at tt, -2 deg, then no margin under 40 dB at ss, -2, -31 and -23 deg at ff | loop |
 | largest noise shares, tt | column sink units 11 % each, the pixel's `x5` 10 %, the bench's reference mirror 10 % for each of its two devices | noise |
-| OTA load C_L | 90.5 fF at tt, 92.5 fF at ss, 87.7 fF at ff | model |
+| OTA load C_L | 95.4 fF at tt, 97.5 fF at ss, 92.5 fF at ff | model |
 | bias lines at row 0 after the idle rows, largest change from row 15 | 0.05 mV at tt, 0.04 mV at ss, 0.03 mV at ff | column |
-| column level at the end of reset, row 0 against row 15 | 33.8 mV at tt, 26.0 mV at ss, 18.1 mV at ff | column |
-| largest voltage across the oxide over the column run | 2.08 V at tt, 1.80 V at ss, 2.11 V at ff | column |
+| column level at the end of reset, row 0 against row 15 | 5.4 mV at tt, 7.5 mV at ss, 1.4 mV at ff (9.8, 9.4 and 6.5 mV in column_stride) | column, column_stride |
+| smallest step between neighbouring levels | 14.7 mV at tt, 18.1 mV at ss, 13.2 mV at ff (column_stride in the table above) | column |
+| photodiode swing of the full-scale pixel over a frame | 416 mV at tt, 416 mV at ss, 419 mV at ff | column |
+| largest voltage across the oxide over the column run | 1.93 V at tt, 1.77 V at ss, 2.16 V at ff | column |
 | sequencer edges of row 0 against the row table | no edge off by more than 5 ns at any corner | column |
-| CI wall time | 2251 s for `.ci/run` on a clean clone, over the plan's 30 minutes | `.ci/run` |
+| CI wall time | 1042 s for `.ci/run` on a clean clone | `.ci/run` |
 
 The crossings outside the locked corners, passives against transistors among them, are recorded in `doc/crossings.rst`, and each design failure with its cause and the attempts made on it in `doc/failures.rst`.
 
